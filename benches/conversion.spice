@@ -1,0 +1,96 @@
+* Two conversions of iin with the SAR logic, clock period tclk; shared by convert and convert_fast
+.include input_replica.spice
+.include ../spice/bugle_core.spice
+.param t0=20u ramp=10u
+
+* supplies, each with its own source: core, sense replica, reference
+vsup supply 0 pwl(0 0 {ramp} {vdd})
+rsup supply vdd 0.5
+csup vdd 0 100p
+vsense_supply sense_supply 0 pwl(0 0 {ramp} {vdd})
+rsense sense_supply vsense 0.5
+iref vdd_ref iref pwl(0 0 {ramp} 12.5u)
+vref_supply vdd_ref 0 pwl(0 0 {ramp} {vdd})
+rref vdd_ref iref 100meg
+vref_source vref_raw 0 pwl(0 0 {ramp} {vdd - 0.2})
+rvref vref_raw vref 1k
+cvref vref 0 2p
+
+* input current from the replica
+ven en 0 pwl(0 0 {ramp} 1)
+vfast fast 0 pwl(0 1 {t0 - 5u} 1 {t0 - 4u} 0)
+xinput vsense vref rep en fast input_replica iin={iin}
+
+* converter
+xcore vdd 0 iref vref rep b7 b6 b5 b4 b3 b2 b1 b0 0 cmp bugle_core
+ccmp cmp 0 5f
+
+* SAR logic
+vclk clk_raw 0 pulse(0 {vdd} {t0 + 0.5 * tclk} 2n 2n {0.5 * tclk} {tclk})
+rclk clk_raw clk 100
+vrst rst_raw 0 pwl(0 0 {t0} 0 {t0 + 2n} {vdd})
+rrst rst_raw rst 100
+aadc [ rst cmp clk ] [ d_rst d_cmp d_clk ] to_digital
+.model to_digital adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd}
+asar [ d_rst d_cmp d_clk ] [ d_valid d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 ] null sar
+.model sar d_cosim simulation="$ROOT/build/sar/sar_cosim.so"
+adac [ d_valid d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 ]
++ [ valid c7 c6 c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 ] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+
+* trial lines to the array through a cell-like output resistance and edge
+rt7 t7 b7 2k
+rt6 t6 b6 2k
+rt5 t5 b5 2k
+rt4 t4 b4 2k
+rt3 t3 b3 2k
+rt2 t2 b2 2k
+rt1 t1 b1 2k
+rt0 t0 b0 2k
+
+* readout
+bcode code 0 v = (v(c7) > 0.9 ? 128 : 0) + (v(c6) > 0.9 ? 64 : 0) + (v(c5) > 0.9 ? 32 : 0) + (v(c4) > 0.9 ? 16 : 0)
++ + (v(c3) > 0.9 ? 8 : 0) + (v(c2) > 0.9 ? 4 : 0) + (v(c1) > 0.9 ? 2 : 0) + (v(c0) > 0.9 ? 1 : 0)
+bdrift drift 0 v = 1000 * (v(rep) - v(vref))
+vpar_iin par_iin 0 {iin}
+vpar_tclk par_tclk 0 {tclk}
+vpar_t0 par_t0 0 {t0}
+
+.tran 10n {t0 + 20.3 * tclk}
+
+.control
+set num_threads=1
+save v(code) v(drift) i(vsup) v(par_iin) v(par_tclk) v(par_t0)
+run
+let tclk = v(par_tclk)[0]
+let t0 = v(par_t0)[0]
+let expect = floor(v(par_iin)[0] / 781.25e-9 + 1e-9)
+
+* per conversion: code just before the next one ends, drift and supply current over it
+let start = t0
+let stop = t0 + 10 * tclk
+meas tran code_first find v(code) at=$&stop
+meas tran drift_max_first max v(drift) from=$&start to=$&stop
+meas tran drift_min_first min v(drift) from=$&start to=$&stop
+meas tran idd_first avg i(vsup) from=$&start to=$&stop
+let start = t0 + 10 * tclk
+let stop = t0 + 20 * tclk
+meas tran code_second find v(code) at=$&stop
+meas tran drift_max_second max v(drift) from=$&start to=$&stop
+meas tran drift_min_second min v(drift) from=$&start to=$&stop
+meas tran idd_second avg i(vsup) from=$&start to=$&stop
+
+foreach conversion first second
+  let code = floor(code_$conversion + 0.5)
+  let code_error = code - expect
+  let rep_max_mv = drift_max_$conversion
+  let rep_min_mv = drift_min_$conversion
+  let idd_ua = -1e6 * idd_$conversion
+  echo "code = $&code"
+  echo "code_error = $&code_error"
+  echo "rep_max_mv = $&rep_max_mv"
+  echo "rep_min_mv = $&rep_min_mv"
+  echo "idd_ua = $&idd_ua"
+end
+.endc

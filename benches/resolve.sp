@@ -1,0 +1,124 @@
+BUGLE resolve: comparator decision on 39 nA either side of the trial current, starting from the opposite clamp
+.param vdd=1.8 previous=0 trial=0 tedge=0.5u tstop=10.5u
+.include input_replica.spice
+.func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+
+* supplies and reference
+vsup vdd 0 {vdd}
+vsense_supply vsense 0 {vdd}
+iref vdd iref 12.5u
+rref vdd iref 100meg
+vref_source vref_raw 0 {vdd - 0.2}
+rvref vref_raw vref 1k
+cvref vref 0 2p
+
+* input: the replica carries the trial code's nominal current, the trim source the rest
+* The servo stays fast, because slowed down its 1 G gate leak would drift the replica by tens of nA a microsecond.
+ven en 0 1
+vfast fast 0 1
+xinput vsense vref rep en fast input_replica iin={trial * 781.25n}
+itrim vsense rep dc 0
+rtrim vsense rep 10g
+
+* front end
+xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
+xbias vdd 0 iref iref vbn vcn ibota bias
+xisolation vdd 0 vref rep sum ibota ota ota isolation
+xcomparator vdd 0 sum x x cmp comparator
+ccmp cmp 0 5f
+
+* previous code, then the trial code from tedge, as logic outputs
+vd7 d7 0 pwl(0 {vdd * bit(previous, 128)} {tedge} {vdd * bit(previous, 128)} {tedge + 1n} {vdd * bit(trial, 128)})
+vd6 d6 0 pwl(0 {vdd * bit(previous, 64)} {tedge} {vdd * bit(previous, 64)} {tedge + 1n} {vdd * bit(trial, 64)})
+vd5 d5 0 pwl(0 {vdd * bit(previous, 32)} {tedge} {vdd * bit(previous, 32)} {tedge + 1n} {vdd * bit(trial, 32)})
+vd4 d4 0 pwl(0 {vdd * bit(previous, 16)} {tedge} {vdd * bit(previous, 16)} {tedge + 1n} {vdd * bit(trial, 16)})
+vd3 d3 0 pwl(0 {vdd * bit(previous, 8)} {tedge} {vdd * bit(previous, 8)} {tedge + 1n} {vdd * bit(trial, 8)})
+vd2 d2 0 pwl(0 {vdd * bit(previous, 4)} {tedge} {vdd * bit(previous, 4)} {tedge + 1n} {vdd * bit(trial, 4)})
+vd1 d1 0 pwl(0 {vdd * bit(previous, 2)} {tedge} {vdd * bit(previous, 2)} {tedge + 1n} {vdd * bit(trial, 2)})
+vd0 d0 0 pwl(0 {vdd * bit(previous, 1)} {tedge} {vdd * bit(previous, 1)} {tedge + 1n} {vdd * bit(trial, 1)})
+rd7 d7 b7 2k
+rd6 d6 b6 2k
+rd5 d5 b5 2k
+rd4 d4 b4 2k
+rd3 d3 b3 2k
+rd2 d2 b2 2k
+rd1 d1 b1 2k
+rd0 d0 b0 2k
+
+* trial current: a second array and bias held at the balance voltage of an idle comparator
+* The copy draws its own mismatch, so this bench holds only at corners, not with samples.
+xidle vdd 0 balance xidle xidle cmpidle comparator
+ccmpidle cmpidle 0 5f
+ehold held 0 balance 0 1
+iref_copy vdd iref_copy 12.5u
+rref_copy vdd iref_copy 100meg
+xdac_copy vdd 0 iref_copy vbn_copy vcn_copy held c7 c6 c5 c4 c3 c2 c1 c0 0 dac
+xbias_copy vdd 0 iref_copy iref_copy vbn_copy vcn_copy ibota_copy bias
+vota_copy ibota_copy 0 0.8
+vc7 c7 0 {vdd * bit(trial, 128)}
+vc6 c6 0 {vdd * bit(trial, 64)}
+vc5 c5 0 {vdd * bit(trial, 32)}
+vc4 c4 0 {vdd * bit(trial, 16)}
+vc3 c3 0 {vdd * bit(trial, 8)}
+vc2 c2 0 {vdd * bit(trial, 4)}
+vc1 c1 0 {vdd * bit(trial, 2)}
+vc0 c0 0 {vdd * bit(trial, 1)}
+
+vpar_tedge par_tedge 0 {tedge}
+
+* one bit time at 100 kHz past the edge
+.tran 5n {tstop}
+
+.control
+set num_threads=1
+save v(cmp) v(vdd) i(ehold) i(v.xinput.vsense_master) v(par_tedge)
+
+* each case: previous code, trial code, input offset from the trial current
+set previous_codes = ( 14 12 0 128 )
+set trial_codes = ( 13 14 128 127 )
+set offsets = ( 39n -39n -39n 39n )
+
+foreach case 1 2 3 4
+  alterparam previous = $previous_codes[$case]
+  alterparam trial = $trial_codes[$case]
+  reset
+
+  * trial current from the copy, then the input about it
+  op
+  let trial_current = -i(ehold)
+  let replica_current = i(v.xinput.vsense_master)
+  let offset = $offsets[$case]
+  alter itrim dc = trial_current + offset - replica_current
+  let input_ua = 1e6 * (trial_current + offset)
+  echo "code = $trial_codes[$case]"
+  echo "input_ua = $&input_ua"
+
+  * An edge can kick cmp across early, so the last crossing counts, and cmp must start and end on the right sides.
+  run
+  let half = 0.5 * v(vdd)[0]
+  let tedge = v(par_tedge)[0]
+  let start = v(cmp)[0]
+  let final = v(cmp)[length(v(cmp)) - 1]
+  if $offsets[$case] > 0
+    set edge = rise
+    let started = start lt half
+    let settled = final gt half
+  else
+    set edge = fall
+    let started = start gt half
+    let settled = final lt half
+  end
+  meas tran tflip when v(cmp) = $&half $edge = last
+  if started and settled
+    let flip_us = 1e6 * (tflip - tedge)
+    echo "flip_us = $&flip_us"
+  else
+    if started
+      echo "Error: cmp had not reached the input's side by the end of the run at code $trial_codes[$case]"
+    else
+      echo "Error: cmp was not on the clamp's side before the edge at code $trial_codes[$case]"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=sum}
+C {opin.sym} -400 120 0 0 {name=p4 lab=x}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=fg}
+C {opin.sym} -400 200 0 0 {name=p6 lab=cmp}
+T {Traff current comparator. The first inverter drives complementary followers back onto sum, which clamps sum within the window where both cascodes stay saturated.} -400 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPI W=3.6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
+T {lvt inverter, ratio sets the trip near 0.95 V at tt} 60 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNI W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 200 0 0 {name=l12 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 20 230 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {long channel keeps the trip current low} 60 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MFN W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l16 sig_type=std_logic lab=fg}
+C {lab_pin.sym} 420 30 0 1 {name=l17 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 420 0 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {lower clamp, sources up to 100 uA into sum} 460 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MFP W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 230 0 1 {name=l19 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 380 200 0 0 {name=l20 sig_type=std_logic lab=fg}
+C {lab_pin.sym} 420 170 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 200 0 1 {name=l22 sig_type=std_logic lab=vdd}
+T {upper clamp, sinks up to 200 uA. Well on vdd and L 1 keep it off in the dead zone at 105 C} 460 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l23 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 780 0 0 0 {name=l24 sig_type=std_logic lab=x}
+C {lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 0 0 1 {name=l26 sig_type=std_logic lab=vdd}
+T {second inverter} 860 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MN2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l27 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 780 200 0 0 {name=l28 sig_type=std_logic lab=x}
+C {lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 200 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 70 0 1 {name=l31 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1200 130 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {sets the follower loop crossover} 1240 100 0 0 0.25 0.25 {}
