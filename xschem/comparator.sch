@@ -11,13 +11,13 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=x}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=fg}
 C {opin.sym} -400 200 0 0 {name=p6 lab=cmp}
 T {Traff current comparator. The first inverter drives complementary followers back onto sum, which clamps sum within the window where both cascodes stay saturated.} -400 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPI W=3.6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPI W=3.6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
 T {lvt inverter, ratio sets the trip near 0.95 V at tt} 60 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNI W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNI W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l12 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 20 230 0 1 {name=l13 sig_type=std_logic lab=vss}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l27 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 780 200 0 0 {name=l28 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 70 0 1 {name=l31 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1200 130 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {sets the follower loop crossover} 1240 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 70 0 1 {name=l31 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1200 130 0 1 {name=l32 sig_type=std_logic lab=x}
+T {Miller capacitor around the first inverter: splits the follower loop poles and holds sum while x slews} 1240 100 0 0 0.25 0.25 {}
