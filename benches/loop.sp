@@ -107,8 +107,9 @@ foreach code $codes
     let peak_db = db(vecmax(return_mag))
     echo "{$loop}_peak_gain_db = $&peak_db"
 
-    * A loop whose gain never reaches 1 has no crossover and cannot ring, so its margin is the full 180 degrees.
-    if vecmax(return_mag) < 1
+    * At a clamp the follower loop can have a gain below 1 at every frequency. It has no crossover
+    * and cannot ring, so its margin is the full 180 degrees. The other two loops must cross.
+    if vecmax(return_mag) < 1 & $index = 2
       echo "$figure = 180"
     else
       meas ac crossover when return_mag = 1 fall = 1

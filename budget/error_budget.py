@@ -135,9 +135,10 @@ def netlist_branches(path=NETLIST):
 
     branches = {}
     for cascode in devices:
-        if cascode["gate"] == "vbn" or cascode["source"] not in parent:
+        # cascodes only: the gate-switch drivers also sit on nodes of vbn devices
+        if not re.fullmatch(r"g\d|vcn|gd", cascode["gate"]) or cascode["source"] not in parent:
             continue
-        bit = re.fullmatch(r"g\[(\d)\]", cascode["gate"])
+        bit = re.fullmatch(r"g(\d)", cascode["gate"])
         name = f"b{bit.group(1)}" if bit else {"vcn": "reference", "gd": "dummy"}.get(cascode["gate"])
         if name is None or name in branches:
             raise BudgetError(f"{path}: cannot name the branch under {cascode['name']}")
@@ -432,7 +433,10 @@ def signoff_noise(corner):
     except subprocess.TimeoutExpired:
         raise BudgetError(f"{' '.join(command)} ran past an hour") from None
     text = result.stdout + result.stderr
-    if result.returncode != 0:
+
+    # signoff sim exits 1 when a row that reads this figure is missed; the figure itself still stands
+    missed_row_only = result.returncode == 1 and re.search(r"(?m)^noise \S+: in_rms_na=", text)
+    if result.returncode != 0 and not missed_row_only:
         raise BudgetError(f"{' '.join(command)} exited with {result.returncode}:\n{text[-2000:]}")
     return text
 

@@ -61,12 +61,12 @@ XMRT[0] r vbn rm[0] vss sky130_fd_pr__nfet_01v8 L=11 W=15 nf=1
 XMRL[1] rm[1] vbn vss vss sky130_fd_pr__nfet_01v8 L=11
 + W=15 nf=1
 XMRL[0] rm[0] vbn vss vss sky130_fd_pr__nfet_01v8 L=11 W=15 nf=1
-XMC7 sum g[7] t7 vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1
+XMC7 sum g7 t7 vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1
 XMB7T[1] t7 vbn m7[1] vss sky130_fd_pr__nfet_01v8 L=11 W=15 nf=1
 XMB7T[0] t7 vbn m7[0] vss sky130_fd_pr__nfet_01v8 L=11 W=15 nf=1
 XMB7L[1] m7[1] vbn vss vss sky130_fd_pr__nfet_01v8 L=11 W=15 nf=1
 XMB7L[0] m7[0] vbn vss vss sky130_fd_pr__nfet_01v8 L=11 W=15 nf=1
-XMC0 sum g[0] t0 vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+XMC0 sum g0 t0 vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 XMB0[3] t0 vbn s0[2] vss sky130_fd_pr__nfet_01v8 L=11 W=15.56 nf=1
 XMB0[2] s0[2] vbn s0[1] vss sky130_fd_pr__nfet_01v8 L=11 W=15.56 nf=1
 XMB0[1] s0[1] vbn s0[0] vss sky130_fd_pr__nfet_01v8 L=11 W=15.56 nf=1
@@ -108,7 +108,7 @@ def test_netlist_against_another_table_fails(tmp_path, branch, changed):
      "XMB0[2] s0[2] vbn s0[1] vss sky130_fd_pr__nfet_01v8 L=11 W=15"),
     ("L=11 W=15.56 nf=1\nXMB0[0]", "L=11 nf=1\nXMB0[0]"),
     ("XMCD sum gd td", "XMCD sum gx td"),
-    ("XMC0 sum g[0] t0", "XMC0 sum g[7] t0"),
+    ("XMC0 sum g0 t0", "XMC0 sum g7 t0"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new):
     assert old in NETLIST_TEXT
