@@ -32,3 +32,7 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+.PHONY: isolation-characterization
+isolation-characterization: netlist
+	cd tests/cases && ngspice -b isolation_loop.sp

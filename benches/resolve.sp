@@ -1,5 +1,5 @@
-BUGLE resolve: comparator decision on 39 nA either side of the trial current, starting from the opposite clamp
-.param vdd=1.8 previous=0 trial=0 tedge=0.5u tstop=10.5u
+BUGLE resolve: decisions on 39 nA either side of the trial current, starting from the opposite clamp
+.param vdd=1.8 previous=0 trial=0 tedge=0.5u tstop=10.5u step=0
 .include input_replica.spice
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 
@@ -18,6 +18,7 @@ ven en 0 1
 vfast fast 0 1
 xinput vsense vref rep en fast input_replica iin={trial * 781.25n}
 itrim vsense rep dc 0
+istep vsense rep pwl(0 0 {tedge} 0 {tedge + 10n} {step})
 rtrim vsense rep 10g
 
 * front end
@@ -65,58 +66,78 @@ vc1 c1 0 {vdd * bit(trial, 2)}
 vc0 c0 0 {vdd * bit(trial, 1)}
 
 vpar_tedge par_tedge 0 {tedge}
+vpar_step par_step 0 {step}
 
 * one bit time at 100 kHz past the edge
 .tran 5n {tstop}
 
 .control
 set num_threads=1
-save v(cmp) v(vdd) i(ehold) i(v.xinput.vsense_master) v(par_tedge)
+save v(cmp) v(vdd) i(ehold) i(v.xinput.vsense_master) v(par_tedge) v(par_step)
 
 * each case: previous code, trial code, input offset from the trial current
 set previous_codes = ( 14 12 0 128 )
 set trial_codes = ( 13 14 128 127 )
 set offsets = ( 39n -39n -39n 39n )
 
+* Each case runs twice. Decision: the code steps from the previous code to the trial code with
+* the input already 39 nA from the trial current, so the array settling counts (decision_us).
+* Comparator alone: the trial code is held, the input starts 2 LSB on the far side and steps to
+* 39 nA from the trial current, so only the comparator's swing across its clamps counts (flip_us).
+set figures = ( decision_us flip_us )
 foreach case 1 2 3 4
-  alterparam previous = $previous_codes[$case]
-  alterparam trial = $trial_codes[$case]
-  reset
-
-  * trial current from the copy, then the input about it
-  op
-  let trial_current = -i(ehold)
-  let replica_current = i(v.xinput.vsense_master)
-  let offset = $offsets[$case]
-  alter itrim dc = trial_current + offset - replica_current
-  let input_ua = 1e6 * (trial_current + offset)
-  echo "code = $trial_codes[$case]"
-  echo "input_ua = $&input_ua"
-
-  * An edge can kick cmp across early, so the last crossing counts, and cmp must start and end on the right sides.
-  run
-  let half = 0.5 * v(vdd)[0]
-  let tedge = v(par_tedge)[0]
-  let start = v(cmp)[0]
-  let final = v(cmp)[length(v(cmp)) - 1]
-  if $offsets[$case] > 0
-    set edge = rise
-    let started = start lt half
-    let settled = final gt half
-  else
-    set edge = fall
-    let started = start gt half
-    let settled = final lt half
-  end
-  meas tran tflip when v(cmp) = $&half $edge = last
-  if started and settled
-    let flip_us = 1e6 * (tflip - tedge)
-    echo "flip_us = $&flip_us"
-  else
-    if started
-      echo "Error: cmp had not reached the input's side by the end of the run at code $trial_codes[$case]"
+  foreach kind 1 2
+    set figure = $figures[$kind]
+    if $kind = 1
+      alterparam previous = $previous_codes[$case]
+      alterparam step = 0
     else
-      echo "Error: cmp was not on the clamp's side before the edge at code $trial_codes[$case]"
+      alterparam previous = $trial_codes[$case]
+      if $offsets[$case] > 0
+        alterparam step = 1.601u
+      else
+        alterparam step = -1.601u
+      end
+    end
+    alterparam trial = $trial_codes[$case]
+    reset
+
+    * trial current from the copy, then the input about it
+    op
+    let trial_current = -i(ehold)
+    let replica_current = i(v.xinput.vsense_master)
+    let offset = $offsets[$case]
+    let step_current = v(par_step)
+    alter itrim dc = trial_current + offset - replica_current - step_current
+    let input_ua = 1e6 * (trial_current + offset)
+    echo "code = $trial_codes[$case]"
+    echo "input_ua = $&input_ua"
+
+    * An edge can kick cmp across early, so the last crossing counts, and cmp must start and end on the right sides.
+    run
+    let half = 0.5 * v(vdd)[0]
+    let tedge = v(par_tedge)[0]
+    let start = v(cmp)[0]
+    let final = v(cmp)[length(v(cmp)) - 1]
+    if $offsets[$case] > 0
+      set edge = rise
+      let started = start lt half
+      let settled = final gt half
+    else
+      set edge = fall
+      let started = start gt half
+      let settled = final lt half
+    end
+    meas tran tflip when v(cmp) = $&half $edge = last
+    if started and settled
+      let flip = 1e6 * (tflip - tedge)
+      echo "$figure = $&flip"
+    else
+      if started
+        echo "Error: cmp had not reached the input's side by the end of the run at code $trial_codes[$case]"
+      else
+        echo "Error: cmp was not on the clamp's side before the edge at code $trial_codes[$case]"
+      end
     end
   end
 end

@@ -57,3 +57,97 @@ Cause
 Fix
    ``rtl/sar.mk`` deletes old outputs first, renames the library, and fails when no
    library was written.
+
+Array current rings long after a branch turns on
+------------------------------------------------
+
+Symptom
+   After the MSB turned on, the array sank 124 uA at 0.5 us and was still 1.4 uA
+   high 4 us later. Conversions came out one or two codes low, and a 39 nA
+   decision after the 128 to 127 step took about 12 us.
+
+Cause
+   A branch that turns on moves its bottom devices from triode into saturation.
+   Their gate-drain charge kicks ``vbn`` by up to 37 mV, and the reference unit
+   alone (about 90 uS) recovers the 160 pF gate line with a time constant of
+   about 2 us.
+
+Fix
+   The reference drain now drives an lvt follower onto ``vbn``, loaded by a
+   two-element diode, with 34 pF of gate capacitance on the reference drain as the
+   dominant pole of that loop. A 39 nA decision after a code edge now takes at
+   most 4.9 us at every corner. The loop is broken at the follower's gate in the
+   ``loop`` bench (``ref_pm_deg``, at least 71.8 degrees).
+
+Gate-switch edges too fast for the follower loop
+------------------------------------------------
+
+Symptom
+   Swapping the MSB for bit 6 sent ``sum`` from 0.82 V up to 1.45 V and down to
+   0.44 V within 200 ns at ss_cold, and ``rep`` moved by up to 23 mV.
+
+Cause
+   The branch current changed in a few tens of ns, faster than the comparator's
+   first inverter could swing the follower gates across their dead zone. ``sum``
+   left the window and MPC went into triode.
+
+Fix
+   The drivers are starved to about 0.5 uA (a long lvt pull-up to ``vcn`` and a
+   pull-down sunk by a 1/25 element on ``vbn``), so a branch fades over 100 to
+   200 ns. The comparator got a 0.13 pF Miller capacitor around its first
+   inverter in place of a capacitor to ground on ``x``. That splits the poles of
+   the follower loop and holds ``sum`` while ``x`` slews, so ``rep`` now stays
+   within 3.3 mV and the follower loop keeps at least 46 degrees of margin. A
+   larger Miller capacitor (0.2 pF) gave more margin but took 3.8 us to resolve
+   39 nA from the opposite clamp at ss_cold, because the input current must also
+   charge the capacitor across the dead zone.
+
+Comparator offset at 105 C
+--------------------------
+
+Symptom
+   At 105 C every code came out two low, and at ff_hot ``cmp`` needed about
+   10 uA to go high.
+
+Cause
+   The lvt PMOS follower, with its well on ``sum`` and L = 0.5 um, conducted in
+   subthreshold in the dead zone and sank input current.
+
+Fix
+   Its well is on ``vdd`` and L is 1 um, and the second inverter's PMOS was
+   widened to 2 um so that the smaller swing of ``x`` still trips it.
+
+Bench replica short of its current
+----------------------------------
+
+Symptom
+   With the servo slowed after the supply ramp, the bench replica delivered
+   99.32 uA for 100.391 uA, and codes came out one or two low.
+
+Cause
+   A 1 Gohm resistor on the servoed gate drew 1.07 nA, which the slowed servo
+   (gain 1e-3) turned into a 1.07 uA error of the master current.
+
+Fix
+   The resistor is 10 Tohm. The servo is fast during the supply ramp and then
+   1000 times slower, so it never takes part in the loops that the benches
+   measure.
+
+Replica-drain loop
+------------------
+
+Symptom
+   With MPC at L = 1 um a 0.3 V step on ``sum`` moved ``rep`` by 4.4 mV. A first
+   cascode bias diode of 1 / 8 um put the OTA's PMOS sources at 0.57 V, so at
+   ff_hot the output cascode left saturation and the OTA railed at 1 uA.
+
+Cause
+   MPC's output conductance and gate-drain capacitance, and too little overdrive
+   margin in the OTA's cascode bias.
+
+Fix
+   MPC is 800 / 2 um, the input pair runs in weak inversion so that 5.4 pF of
+   compensation sets the crossover near 0.8 MHz, and the cascode bias diode is
+   12 / 2 um, which leaves the PMOS sources about 4.5 Ut from the supply. Note
+   that the OTA's DC gain falls below 60 dB in the top 0.15 to 0.3 V of its output
+   range; where MPC actually needs its gate it is still at least 62.9 dB.

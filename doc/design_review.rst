@@ -23,7 +23,7 @@ serious it is, what was done, the run or test that covers it, and where it stand
      - Both inverters and both followers are lvt devices.
      - ``carry`` prints ``balance_v`` and ``low_edge_margin_mv`` at every corner;
        ``convert`` at every corner (code_corners).
-     - fixed; see the results table in the README
+     - fixed
    * - 2
      - Clock 0 and each branch turn-on kick ``sum``; through a short MPC that moves
        ``rep`` by 20 to 40 mV.
@@ -32,7 +32,7 @@ serious it is, what was done, the run or test that covers it, and where it stand
        MPC's Cgd, and the gate-switch drivers are slew-limited.
      - ``convert`` prints ``rep_max_mv`` and ``rep_min_mv`` (replica_max,
        replica_min).
-     - see the results table in the README
+     - fixed, see the results table in the README
    * - 3
      - A triode bench replica turns 0.6 mV of ``rep`` error into 0.44 uA and code
        250 at 194.922 uA.
@@ -42,14 +42,16 @@ serious it is, what was done, the run or test that covers it, and where it stand
        1 mV.
      - ``convert`` at tt (code_typical); ``loop`` prints ``rep_error_mv`` at each
        input and state.
-     - see the results table in the README
+     - fixed, see the results table in the README
    * - 4
      - At ff_hot the lvt MPC needs its gate up to 1.65 V, above an OTA output range
        of 0.5 to 1.1 V, so the loop opens at 1 uA.
      - serious
-     - The OTA output swings from 0.5 V to ``vdd`` minus 0.2 V.
+     - The OTA output swings from 0.5 V to ``vdd`` minus 0.2 V. Its gain stays
+       above 60 dB up to 1.48, 1.56 and 1.63 V at ss_cold, tt and ff_hot, and
+       at ff_hot and 1 uA the gate sits at 1.61 V with 62.9 dB.
      - ``loop`` at 1 uA at every corner prints ``ota_v`` beside ``pm_deg``.
-     - see the results table in the README
+     - fixed, see the results table in the README
    * - 5
      - The reference unit's mismatch is a gain error of about 0.48 LSB rms, so INL
        against the ideal line would fail about half the samples.
@@ -63,9 +65,10 @@ serious it is, what was done, the run or test that covers it, and where it stand
      - Each turn-on kicks ``vbn``; at 250 kHz 0.4 uA can remain at the last
        decision.
      - minor
-     - ``vbn`` and ``vcn`` carry MIM decoupling; 250 kHz is a stretch goal.
+     - ``vbn`` is buffered by an lvt follower and ``vcn`` carries MIM
+       decoupling; 250 kHz is a stretch goal.
      - ``convert_fast`` (clock_250k, stretch).
-     - see the results table in the README
+     - fixed, see the results table in the README
    * - 7
      - No lower clamp exists at 200 uA, and 100 uA with the MSB alone has no
        defined operating point.
@@ -87,22 +90,27 @@ serious it is, what was done, the run or test that covers it, and where it stand
      - minor
      - Its loop is broken at the followers' gates.
      - ``loop`` (comparator_phase_margin).
-     - see the results table in the README
+     - fixed, see the results table in the README
    * - 10
      - The CI time table left out the model fault and the cost of reltol 1e-4.
      - minor
-     - The conversion runs were timed before the table was trusted.
+     - One ``convert`` run was timed (about 25 s of CPU at each corner) before the
+       table was trusted. The whole sign-off run takes about 4 minutes on 8 cores.
      - CI's own run time.
-     - see the README
+     - fixed
    * - 11
      - Nothing measures the 39 nA resolution. A comparator needing 300 nA would pass
        every code row, yet shift the 12/13 and 13/14 transitions by 300 nA in
        opposite directions, a DNL of -0.77 LSB.
      - serious
-     - A transistor bench applies 39 nA about balance starting from the opposite
-       clamp, at every corner.
-     - ``resolve`` (comparator_resolution, a project row).
-     - see the results table in the README
+     - The ``resolve`` bench applies 39 nA about balance starting from the
+       opposite clamp, at every corner. It times the comparator alone with the
+       trial code held (``flip_us``) and the whole decision after a code edge
+       (``decision_us``). The first run showed 6 to 12 us after a code edge, which
+       led to the buffered ``vbn``.
+     - ``resolve`` (comparator_resolution, at most 3 us, and decision_time, at
+       most 7.5 us, both project rows).
+     - fixed
    * - 12
      - The lower clamp is checked only at about 2 uA of follower current, while the
        MSB trial at a 1 uA input drives it to about 99 uA.

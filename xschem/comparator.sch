@@ -46,7 +46,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l27 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 780 200 0 0 {name=l28 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CM model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 1 {name=l31 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1200 130 0 1 {name=l32 sig_type=std_logic lab=x}
 T {Miller capacitor around the first inverter: splits the follower loop poles and holds sum while x slews} 1240 100 0 0 0.25 0.25 {}
