@@ -16,31 +16,6 @@ The input arrives through the LDO's PMOS sense replica, whose drain must sit at 
                                                                           sar ──► code[7:0], valid
 ```
 
-## Blocks
-
-| Cell | Form | Contents |
-|---|---|---|
-| `dac` | xschem, `xschem/dac.sch` | Reference unit (two strings of two 15 x 11 um elements), bits 7 to 4 as 8, 4, 2 and 1 such units, bits 3 to 0 as series stacks of 2, 4, 8 and 16 elements, a 16-element dummy stack, one cascode per branch sized to its current, starved gate-switch drivers, edge dummies |
-| `bias` | xschem, `xschem/bias.sch` | Wide-swing cascode bias `vcn`, an lvt follower that buffers the gate line `vbn` from the reference drain, MIM decoupling, the OTA bias current |
-| `isolation` | xschem, `xschem/isolation.sch` | Folded-cascode OTA with an NMOS input pair, MPC (`pfet_01v8_lvt`, 800 / 2 um), 5.4 pF of MIM compensation |
-| `comparator` | xschem, `xschem/comparator.sch` | lvt inverter with a Miller capacitor, lvt NMOS and PMOS followers onto `sum`, second lvt inverter |
-| `bugle_core` | SPICE, `spice/bugle_core.spice` | The four leaves wired together |
-| `sar` | SystemVerilog, `rtl/sar.sv` | SAR register, code register and `valid`, with a one-vector wrapper `rtl/sar_cosim.sv` for ngspice's d_cosim through Verilator |
-
-### Ports of `bugle_core`
-
-| Port | Direction | Description |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.7 to 1.9 V |
-| `iref` | input | 12.5 uA reference current, into the reference drain |
-| `vref` | input | Replica-drain reference, `vdd` minus 200 mV |
-| `rep` | input | Replica drain; the input current flows in here |
-| `b7` to `b0` | input | Branch enables from the SAR logic, at `vdd` levels |
-| `bd` | input | Dummy enable, low in operation, high only in the carry bench |
-| `cmp` | output | High when the input is above the trial current |
-
-The SAR logic runs one conversion every 10 clocks. Clock 0 clears the trial register, clocks 1 to 8 set each bit and keep or clear it on the next edge, and clock 9 loads `code` with `{trial[7:1], cmp}` and pulses `valid` for one clock.
-
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/bugle.toml` on this tree. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). Rows marked "own" are the project's own, from the design review and the error budget.
@@ -81,6 +56,31 @@ Half an LSB (390 nA) is split at the MSB carry. `budget/error_budget.py --noise-
 | Total | 261.4 nA | 390 nA |
 
 The kit's threshold-mismatch coefficient for `nfet_01v8` is 3.356 mV um (3.284 mV um at 15 x 11 um), and gm/Id of an element at 12.5 uA is 7.9 per volt at -20 C. The least element area that meets the mismatch share is 49.5 um2, against the 165 um2 used. The node-noise entry is over its share, which the pending list records.
+
+## Blocks
+
+| Cell | Form | Contents |
+|---|---|---|
+| `dac` | xschem, `xschem/dac.sch` | Reference unit (two strings of two 15 x 11 um elements), bits 7 to 4 as 8, 4, 2 and 1 such units, bits 3 to 0 as series stacks of 2, 4, 8 and 16 elements, a 16-element dummy stack, one cascode per branch sized to its current, starved gate-switch drivers, edge dummies |
+| `bias` | xschem, `xschem/bias.sch` | Wide-swing cascode bias `vcn`, an lvt follower that buffers the gate line `vbn` from the reference drain, MIM decoupling, the OTA bias current |
+| `isolation` | xschem, `xschem/isolation.sch` | Folded-cascode OTA with an NMOS input pair, MPC (`pfet_01v8_lvt`, 800 / 2 um), 5.4 pF of MIM compensation |
+| `comparator` | xschem, `xschem/comparator.sch` | lvt inverter with a Miller capacitor, lvt NMOS and PMOS followers onto `sum`, second lvt inverter |
+| `bugle_core` | SPICE, `spice/bugle_core.spice` | The four leaves wired together |
+| `sar` | SystemVerilog, `rtl/sar.sv` | SAR register, code register and `valid`, with a one-vector wrapper `rtl/sar_cosim.sv` for ngspice's d_cosim through Verilator |
+
+### Ports of `bugle_core`
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.7 to 1.9 V |
+| `iref` | input | 12.5 uA reference current, into the reference drain |
+| `vref` | input | Replica-drain reference, `vdd` minus 200 mV |
+| `rep` | input | Replica drain; the input current flows in here |
+| `b7` to `b0` | input | Branch enables from the SAR logic, at `vdd` levels |
+| `bd` | input | Dummy enable, low in operation, high only in the carry bench |
+| `cmp` | output | High when the input is above the trial current |
+
+The SAR logic runs one conversion every 10 clocks. Clock 0 clears the trial register, clocks 1 to 8 set each bit and keep or clear it on the next edge, and clock 9 loads `code` with `{trial[7:1], cmp}` and pulses `valid` for one clock.
 
 ## Use
 
