@@ -97,7 +97,7 @@ Fix
    200 ns. The comparator got a 0.13 pF Miller capacitor around its first
    inverter in place of a capacitor to ground on ``x``. That splits the poles of
    the follower loop and holds ``sum`` while ``x`` slews, so ``rep`` now stays
-   within 3.3 mV and the follower loop keeps at least 46 degrees of margin. A
+   within 3.2 mV and the follower loop keeps at least 46 degrees of margin. A
    larger Miller capacitor (0.2 pF) gave more margin but took 3.8 us to resolve
    39 nA from the opposite clamp at ss_cold, because the input current must also
    charge the capacitor across the dead zone.

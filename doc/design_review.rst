@@ -95,7 +95,7 @@ serious it is, what was done, the run or test that covers it, and where it stand
      - The CI time table left out the model fault and the cost of reltol 1e-4.
      - minor
      - One ``convert`` run was timed (about 25 s of CPU at each corner) before the
-       table was trusted. The whole sign-off run takes about 4 minutes on 8 cores.
+       table was trusted. The whole CI run, sign-off included, took 7 minutes on 8 cores.
      - CI's own run time.
      - fixed
    * - 11

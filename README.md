@@ -18,14 +18,14 @@ The input arrives through the LDO's PMOS sense replica, whose drain must sit at 
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/bugle.toml` on this tree. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). Rows marked "own" are the project's own, from the design review and the error budget.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/bugle.toml` in the CI run of this tree (7 minutes on 8 cores, SIGNOFF OPEN with the pending rows below). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). Rows marked "own" are the project's own, from the design review and the error budget.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
 | code_typical | 0 codes | 0 (codes 13, 64, 128, 192, 249) | tt, all five inputs | met |
 | code_corners | within 1 code | 0 | every corner | met |
-| replica_max | within 5 mV | 2.9 mV | ss_cold, 50.391 uA | met |
-| replica_min | within 5 mV | -3.3 mV | ss_cold, 50.391 uA | met |
+| replica_max | within 5 mV | 2.7 mV | ss_cold, 50.391 uA | met |
+| replica_min | within 5 mV | -3.1 mV | ss_cold, 50.391 uA | met |
 | supply_current | at most 100 uA | 74.4 uA | tt, 10.547 uA | met |
 | msb_carry | 3 sigma within 390 nA | -229 nA (mean -69 nA, sigma 59 nA, 30 samples) | tt, -20 C | met |
 | loop_phase_margin | at least 55 deg | 78.6 deg | ff_hot, 1 uA | met |
