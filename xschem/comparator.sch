@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l16 sig_type=std_logic lab=fg}
 C {lab_pin.sym} 420 30 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 420 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {lower clamp, sources up to 100 uA into sum} 460 20 0 0 0.25 0.25 {}
+T {lower clamp, sources the array excess, up to about 190 uA} 460 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MFP W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l19 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 380 200 0 0 {name=l20 sig_type=std_logic lab=fg}

@@ -226,7 +226,7 @@ C {lab_pin.sym} 1620 770 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 800 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 830 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {edge dummies, a ring of 46 units around the 16 by 5 unit grid} 1660 820 0 0 0.25 0.25 {}
+T {edge dummies, 46 elements as a first estimate of the ring; the drawn grid sets the count} 1660 820 0 0 0.25 0.25 {}
 C {capa.sym} 2000 800 0 0 {name=CWS m=1 value=60f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2000 770 0 1 {name=l160 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2000 830 0 1 {name=l161 sig_type=std_logic lab=vss}
