@@ -2,14 +2,7 @@ BUGLE loop: replica-drain loop and comparator follower loop, each broken and mea
 .param iin=10u vdd=1.8
 .include input_replica.spice
 
-* supplies and reference
-vsup vdd 0 {vdd}
-vsense_supply vsense 0 {vdd}
-iref vdd iref 12.5u
-rref vdd iref 100meg
-vref_source vref_raw 0 {vdd - 0.2}
-rvref vref_raw vref 1k
-cvref vref 0 2p
+.include supplies.spice
 ven en 0 1
 vfast fast 0 0
 xinput vsense vref rep en fast input_replica iin={iin}

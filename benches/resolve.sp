@@ -3,14 +3,7 @@ BUGLE resolve: decisions on 39 nA either side of the trial current, starting fro
 .include input_replica.spice
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 
-* supplies and reference
-vsup vdd 0 {vdd}
-vsense_supply vsense 0 {vdd}
-iref vdd iref 12.5u
-rref vdd iref 100meg
-vref_source vref_raw 0 {vdd - 0.2}
-rvref vref_raw vref 1k
-cvref vref 0 2p
+.include supplies.spice
 
 * input: the replica carries the trial code's nominal current, the trim source the rest
 * The servo stays fast, because slowed down its 1 G gate leak would drift the replica by tens of nA a microsecond.

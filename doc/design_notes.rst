@@ -92,9 +92,9 @@ Cause
    left the window and MPC went into triode.
 
 Fix
-   The drivers are starved to about 0.5 uA (a long lvt pull-up to ``vcn`` and a
-   pull-down sunk by a 1/25 element on ``vbn``), so a branch fades over 100 to
-   200 ns. The comparator got a 0.13 pF Miller capacitor around its first
+   The drivers are starved. The pull-down is sunk by a 1/25 element on ``vbn``
+   (about 0.5 uA) and the pull-up to ``vcn`` is a 10 um long lvt device, so the
+   MSB fades in over about 120 ns and out over about 200 ns (10 to 90 %, tt). The comparator got a 0.13 pF Miller capacitor around its first
    inverter in place of a capacitor to ground on ``x``. That splits the poles of
    the follower loop and holds ``sum`` while ``x`` slews, so ``rep`` now stays
    within 3.2 mV and the follower loop keeps at least 46 degrees of margin. A

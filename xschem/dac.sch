@@ -182,7 +182,7 @@ C {lab_pin.sym} 420 830 0 1 {name=l124 sig_type=std_logic lab=g7,g6,g5,g4,g3,g2,
 C {lab_pin.sym} 380 800 0 0 {name=l125 sig_type=std_logic lab=nb7,nb6,nb5,nb4,nb3,nb2,nb1,nb0}
 C {lab_pin.sym} 420 770 0 1 {name=l126 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 420 800 0 1 {name=l127 sig_type=std_logic lab=vcn}
-T {long pull-up to vcn, about 0.5 uA} 460 820 0 0 0.25 0.25 {}
+T {10 um lvt pull-up to vcn; with the starved pull-down the MSB fades over 100 to 200 ns} 460 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MND[7:0] W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l128 sig_type=std_logic lab=g7,g6,g5,g4,g3,g2,g1,g0}
 C {lab_pin.sym} 380 1000 0 0 {name=l129 sig_type=std_logic lab=nb7,nb6,nb5,nb4,nb3,nb2,nb1,nb0}
