@@ -97,7 +97,8 @@ Fix
    MSB fades in over about 120 ns and out over about 200 ns (10 to 90 %, tt). The comparator got a 0.13 pF Miller capacitor around its first
    inverter in place of a capacitor to ground on ``x``. That splits the poles of
    the follower loop and holds ``sum`` while ``x`` slews, so ``rep`` now stays
-   within 3.2 mV and the follower loop keeps at least 46 degrees of margin. A
+   within 3.2 mV and the follower loop kept at least 46 degrees of margin (raised
+   later with a nulling resistor, see below). A
    larger Miller capacitor (0.2 pF) gave more margin but took 3.8 us to resolve
    39 nA from the opposite clamp at ss_cold, because the input current must also
    charge the capacitor across the dead zone.
@@ -151,3 +152,55 @@ Fix
    12 / 2 um, which leaves the PMOS sources about 4.5 Ut from the supply. Note
    that the OTA's DC gain falls below 60 dB in the top 0.15 to 0.3 V of its output
    range; where MPC actually needs its gate it is still at least 62.9 dB.
+
+Follower loop short of margin at light clamps
+---------------------------------------------
+
+Symptom
+   The comparator's follower loop had 46.3 degrees of phase margin at ss_cold,
+   100 uA and code 130 (1.6 uA through the NMOS follower), and 47.7 degrees at
+   ff_hot, 10 uA, upper clamp. With 100 fF more on ``sum``, as the drawn array
+   could add, it fell to 44.0 degrees.
+
+Cause
+   With a few uA in a follower the ``sum`` pole falls near the loop's crossover
+   (about 12 MHz), and the bare Miller capacitor adds a right-half-plane zero at
+   the first inverter's gm over CM (about 50 MHz), which costs phase there.
+
+Fix
+   A 0.35 x 50 um ``res_high_po`` (51 k at tt, 47 to 55 k over the corners) in
+   series with CM moves the zero into the left half plane, above the crossover.
+   It carries no DC current, so trip points and clamps do not move. The worst
+   margin on the schematic is now 69.5 degrees (ss_cold, 100 uA, code 130), 66.1
+   degrees with 100 fF more on ``sum``, and ``flip_us`` and ``decision_us`` moved
+   by at most 0.02 us.
+
+Node noise read inside the comparator's loop
+--------------------------------------------
+
+Symptom
+   The ``noise`` bench gave 23.6 nA rms at ff_hot against the 13 nA share (10.8
+   at tt). Split by device, 22.4 nA of it was the flicker noise of the first
+   inverter's NMOS (``xcomparator.xmni``), and the reference unit gave 5.1 nA and
+   the ``vbn`` follower under 0.6 nA at every corner. Making that NMOS four times
+   larger (W 1, L 4) only brought ff_hot to 19.0 nA.
+
+Cause
+   The bench read ``v(sum)``. At its operating point (0.39 uA left over) the
+   comparator sits at its upper clamp, where ``sum`` is the follower loop's
+   virtual ground. With a follower transconductance gf, an inverter gain A and
+   an output resistance Rx at ``x``, a noise current in at ``x`` is referred to
+   the input as gf Rx in when read at ``sum``, and as gf Rx in / A when read at
+   ``x``. Read at ``sum``, a source inside the loop therefore counts A times too
+   much, and a larger device raised A as fast as it lowered its flicker noise.
+   Sources at ``sum`` itself refer alike from both nodes: the reference-unit
+   elements give 2.79 nA either way, and a 10 Mohm resistor on ``sum`` gives
+   18.19 pA at ``x`` and 18.17 pA at ``sum`` against 18.7 pA in theory.
+
+Fix
+   A correction of the measurement, not of the circuit. The noise is read at
+   ``x``, where the decision is taken, and gives 6.05, 6.02 and 6.15 nA rms at
+   tt, ss_cold and ff_hot, mostly the reference unit and the rest of the array
+   (5.5 nA) and the bench replica (2.3 nA). The first inverter is 0.4 nA. The
+   bench prints these shares beside ``in_rms_na`` and writes every device's
+   share to ``contributions.txt`` in its run folder.

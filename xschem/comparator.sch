@@ -47,6 +47,11 @@ C {lab_pin.sym} 780 200 0 0 {name=l28 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CM model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 70 0 1 {name=l31 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1200 70 0 1 {name=l31 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 1200 130 0 1 {name=l32 sig_type=std_logic lab=x}
 T {Miller capacitor around the first inverter: splits the follower loop poles and holds sum while x slews} 1240 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -100 0 0 {name=RZ W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -130 0 1 {name=l33 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1200 -70 0 1 {name=l34 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 1180 -100 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {nulling resistor, 51 k at tt (47 to 55 k over corners), narrowest poly for the least area. It moves the Miller zero into the left half plane, above the follower loop's crossover, which adds about 20 degrees at clamps of a few uA} 1240 -100 0 0 0.25 0.25 {}
