@@ -221,21 +221,9 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l152 sig_type=std_logic lab=sdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l153 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 1230 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MDM[45:0] W=15 L=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MDM[69:0] W=15 L=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 800 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 830 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {edge dummies, 46 elements as a first estimate of the ring; the drawn grid sets the count} 1660 820 0 0 0.25 0.25 {}
-C {capa.sym} 2000 800 0 0 {name=CWS m=1 value=60f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2000 770 0 1 {name=l160 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 2000 830 0 1 {name=l161 sig_type=std_logic lab=vss}
-T {sum across the array, estimate} 2040 800 0 0 0.25 0.25 {}
-C {capa.sym} 2000 1000 0 0 {name=CWB m=1 value=80f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2000 970 0 1 {name=l162 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2000 1030 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {vbn gate line, estimate} 2040 1000 0 0 0.25 0.25 {}
-C {capa.sym} 2000 1200 0 0 {name=CWC m=1 value=40f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2000 1170 0 1 {name=l164 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2000 1230 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {vcn line, estimate} 2040 1200 0 0 0.25 0.25 {}
+T {edge dummies as drawn: 52 in the ring round the array and 18 that fill the stack rows} 1660 820 0 0 0.25 0.25 {}
