@@ -8,9 +8,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlist test signoff budget clean
-all: netlist sar
+all: netlist sar layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/dac_schematic.spice
 
 # xschem wants a .xschem folder in HOME and exits 0 even when it writes nothing
 build/xschem/%.spice: xschem/%.sch
@@ -19,7 +19,31 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist: xschem wrote no subcircuit for $*"; exit 1; }
 
+# The dac schematic under a name of its own, which no layout key replaces, for the schematic's carry
+build/xschem/dac_schematic.spice: build/xschem/dac.spice
+	sed -e 's/^\.subckt dac /.subckt dac_schematic /' -e 's/^\.ends$$/.ends dac_schematic/' $< > $@
+	@grep -q '^\.subckt dac_schematic ' $@ || { echo "netlist: no dac_schematic subcircuit in $@"; exit 1; }
+
 include rtl/sar.mk
+
+# dac layout: Magic draws it and writes the GDS in the same run, since the generated device cells
+# live in memory only. Magic can exit 0 after a script error, so the GDS itself is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: build/layout/dac.gds
+
+build/layout/dac.gds: layout/dac.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/layout/dac.log 2>&1 || { tail -20 build/layout/dac.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/dac.log; echo "layout: Magic wrote no GDS"; exit 1; }
+
+layout-png: doc/dac_layout.png
+
+doc/dac_layout.png: build/layout/dac.gds layout/render.py
+	@test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) layout/render.py $< $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -36,3 +60,26 @@ clean:
 .PHONY: isolation-characterization
 isolation-characterization: netlist
 	cd tests/cases && ngspice -b isolation_loop.sp
+
+# Crossings of the specification's ranges that CI does not run: each block's shortest bench and the
+# mid-code conversions once at each crossing, two ngspice runs at a time. Every run goes on after a
+# failure, and the target fails at the end if any run failed or missed a row.
+CROSSINGS := ff_1v7_hot:105 ss_1v9_cold:-20 ss_low_rc:-20 ff_high_rc:105 tt_cold:-20 tt_hot:105
+CROSSING_BENCHES := carry loop resolve noise convert
+MID_CODES := 10.547u,50.391u,100.391u,150.391u,194.922u
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	@failed=""; \
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    inputs=""; [ $$bench = convert ] && inputs="--at iin=$(MID_CODES)"; \
+	    command="signoff sim crossings/crossings.toml $$bench --corner $$corner --at temp=$$temp $$inputs --samples 0 -j 2 --out build/crossings/$$corner/$$bench"; \
+	    echo "$$command"; \
+	    $$command > build/crossings/$$corner-$$bench.log 2>&1 || failed="$$failed $$corner/$$bench"; \
+	    grep '^row ' build/crossings/$$corner-$$bench.log; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed or missed a row:$$failed"; exit 1; fi

@@ -1,7 +1,7 @@
-* Two conversions of iin with the SAR logic, clock period tclk; shared by convert and convert_fast
+* Two conversions with the SAR logic, clock period tclk; shared by convert, convert_fast and recovery
 .include input_replica.spice
 .include ../spice/bugle_core.spice
-.param t0=20u ramp=10u
+.param t0=20u ramp=10u tstep={t0 + step_clock * tclk}
 
 * supplies, each with its own source: core, sense replica, reference
 vsup supply 0 pwl(0 0 {ramp} {vdd})
@@ -16,9 +16,11 @@ vref_source vref_raw 0 pwl(0 0 {ramp} {vdd - 0.2})
 rvref vref_raw vref 1k
 cvref vref 0 2p
 
-* input current from the replica
-ven en 0 pwl(0 0 {ramp} 1)
-vfast fast 0 pwl(0 1 {t0 - 5u} 1 {t0 - 4u} 0)
+* input current from the replica, level_before times iin until tstep, then iin
+* The servo runs fast until 2 us before the first conversion, and again for 8 us from a step,
+* which is long enough to slew its gate across the whole range and settle at every corner.
+ven en 0 pwl(0 {level_before} {tstep} {level_before} {tstep + 1u} 1)
+vfast fast 0 pwl(0 1 {t0 - 3u} 1 {t0 - 2u} 0 {tstep - 0.5u} 0 {tstep} 1 {tstep + 8u} 1 {tstep + 9u} 0)
 xinput vsense vref rep en fast input_replica iin={iin}
 
 * converter
@@ -56,41 +58,62 @@ bdrift drift 0 v = 1000 * (v(rep) - v(vref))
 vpar_iin par_iin 0 {iin}
 vpar_tclk par_tclk 0 {tclk}
 vpar_t0 par_t0 0 {t0}
+vpar_tstep par_tstep 0 {tstep}
+vpar_level par_level 0 {level_before}
 
 .tran 10n {t0 + 20.3 * tclk}
 
 .control
 set num_threads=1
-save v(code) v(drift) i(vsup) v(par_iin) v(par_tclk) v(par_t0)
+save v(code) v(drift) i(vsup) i(v.xinput.vprobe) v(par_iin) v(par_tclk) v(par_t0) v(par_tstep) v(par_level)
 run
 let tclk = v(par_tclk)[0]
 let t0 = v(par_t0)[0]
-let expect = floor(v(par_iin)[0] / 781.25e-9 + 1e-9)
+let tstep = v(par_tstep)[0]
 
-* per conversion: code just before the next one ends, drift and supply current over it
+* per conversion: code just before the next one ends, drift and supply current over it, and the
+* replica current from the clock that clears the trial register to the one that loads the code
 let start = t0
 let stop = t0 + 10 * tclk
 meas tran code_first find v(code) at=$&stop
 meas tran drift_max_first max v(drift) from=$&start to=$&stop
 meas tran drift_min_first min v(drift) from=$&start to=$&stop
 meas tran idd_first avg i(vsup) from=$&start to=$&stop
+let clear = start + 0.5 * tclk
+let load = start + 9.5 * tclk
+meas tran delivered_first avg i(v.xinput.vprobe) from=$&clear to=$&load
+let intended_first = v(par_iin)[0]
+if load <= tstep
+  let intended_first = v(par_iin)[0] * v(par_level)[0]
+end
 let start = t0 + 10 * tclk
 let stop = t0 + 20 * tclk
 meas tran code_second find v(code) at=$&stop
 meas tran drift_max_second max v(drift) from=$&start to=$&stop
 meas tran drift_min_second min v(drift) from=$&start to=$&stop
 meas tran idd_second avg i(vsup) from=$&start to=$&stop
+let clear = start + 0.5 * tclk
+let load = start + 9.5 * tclk
+meas tran delivered_second avg i(v.xinput.vprobe) from=$&clear to=$&load
+let intended_second = v(par_iin)[0]
+if load <= tstep
+  let intended_second = v(par_iin)[0] * v(par_level)[0]
+end
 
+* The replica's own drain current is the input that was converted, so it is printed beside the code.
 foreach conversion first second
+  let expect = floor(intended_$conversion / 781.25e-9 + 1e-9)
   let code = floor(code_$conversion + 0.5)
   let code_error = code - expect
   let rep_max_mv = drift_max_$conversion
   let rep_min_mv = drift_min_$conversion
   let idd_ua = -1e6 * idd_$conversion
+  let input_error_na = 1e9 * (delivered_$conversion - intended_$conversion)
   echo "code = $&code"
   echo "code_error = $&code_error"
   echo "rep_max_mv = $&rep_max_mv"
   echo "rep_min_mv = $&rep_min_mv"
   echo "idd_ua = $&idd_ua"
+  echo "input_error_na = $&input_error_na"
 end
 .endc

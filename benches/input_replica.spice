@@ -1,16 +1,41 @@
 * Bench input: the LDO's sense replica, its gate servoed from an identical master
 .subckt input_replica vsense vref rep en fast params: iin=10u
 
-* replica and master, long pfet_01v8 saturated at 200 mV up to 200 uA
-xreplica rep gate vsense vsense sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50
-xmaster master gate vsense vsense sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50
+* replica, a long pfet_01v8 saturated at 200 mV up to 200 uA, with a probe on its drain
+xreplica drain gate vsense vsense sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50
+vprobe drain rep 0
 
-* The master drain is held at vref and the shared gate integrated until the master carries iin.
-* The servo is fast only while fast is high (supply ramp), then 1000 times slower, so its
-* bandwidth sits at a few kHz, far below the loops that the benches measure.
+* The master runs from a supply of its own that is up from the start, so the operating point
+* before the supply ramp already sets the master to iin times en, however small. Its drain sits
+* 200 mV below that supply until the sense supply is up, then as far as vref is below vsense.
+xmaster master master_gate master_supply master_supply sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50
+vmaster_supply master_supply 0 {vdd}
 vsense_master master held 0
-ehold held 0 vref 0 1
-bservo 0 gate i = (i(vsense_master) - iin * v(en)) * (1e-3 + v(fast))
-cservo gate vsense 10p
-rservo gate vsense 1e13
+bheld held 0 v = vdd - 0.2 - (v(vsense, vref) - 0.2) * sensed_up(v(vsense) / vdd)
+.func sensed_up(share) {min(max((share - 0.9) / 0.1, 0), 1)}
+
+* Both gates sit the servo's voltage below their sources, so the sense supply's ramp and the
+* replica's own gate charge never reach the servo.
+emaster_gate master_gate master_supply control 0 -1
+ereplica_gate gate vsense control 0 -1
+
+* The error is taken relative to the current, so the servo slews and settles as fast at 1 uA as
+* at 250 uA. The master's drain current includes the displacement current of its gate-drain
+* capacitance, which pushes the loop the wrong way while the gate slews. The 1 uA floor keeps
+* that path below the loop's own gain at small currents, and the 20 ns filter keeps it out of
+* each time step.
+.param servo_gain=50u servo_floor=1u
+.func error(actual, target) {(actual - target) / (abs(actual) + target + servo_floor)}
+berror 0 error i = error(i(vsense_master), iin * v(en))
+rerror error 0 1
+cerror error 0 20n
+
+* Fast only while fast is high, then 1000 times slower, so the servo stays out of the loops that
+* the benches measure.
+bservo control 0 i = servo_gain * (1m + v(fast)) * v(error)
+cservo control 0 100p
+
+* With no input the servo would drive both gates far above their sources, where gate-induced
+* drain leakage grows again, so a clamp holds it 0.2 V beyond cut-off.
+bclamp 0 control i = 1m * max(-0.2 - v(control), 0)
 .ends

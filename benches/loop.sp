@@ -1,6 +1,7 @@
 BUGLE loop: replica-drain loop and comparator follower loop, each broken and measured by double injection
 .param iin=10u vdd=1.8
 .include input_replica.spice
+.include ../spice/wiring.spice
 
 .include supplies.spice
 ven en 0 1
@@ -20,6 +21,7 @@ xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd 0 iref refg vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota gate isolation
 xcomparator vdd 0 sum x fg cmp comparator
+xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
 * loop breaks: series voltage and shunt current injection, closed at DC

@@ -1,14 +1,14 @@
 BUGLE resolve: decisions on 39 nA either side of the trial current, starting from the opposite clamp
 .param vdd=1.8 previous=0 trial=0 tedge=0.5u tstop=10.5u step=0
 .include input_replica.spice
+.include ../spice/wiring.spice
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 
 .include supplies.spice
 
 * input: the replica carries the trial code's nominal current, the trim source the rest
-* The servo stays fast, because slowed down its 1 G gate leak would drift the replica by tens of nA a microsecond.
 ven en 0 1
-vfast fast 0 1
+vfast fast 0 0
 xinput vsense vref rep en fast input_replica iin={trial * 781.25n}
 itrim vsense rep dc 0
 istep vsense rep pwl(0 0 {tedge} 0 {tedge + 10n} {step})
@@ -19,6 +19,7 @@ xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd 0 iref iref vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota ota isolation
 xcomparator vdd 0 sum x x cmp comparator
+xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
 * previous code, then the trial code from tedge, as logic outputs
@@ -48,7 +49,14 @@ iref_copy vdd iref_copy 12.5u
 rref_copy vdd iref_copy 100meg
 xdac_copy vdd 0 iref_copy vbn_copy vcn_copy held c7 c6 c5 c4 c3 c2 c1 c0 0 dac
 xbias_copy vdd 0 iref_copy iref_copy vbn_copy vcn_copy ibota_copy bias
-vota_copy ibota_copy 0 0.8
+
+* The copy's OTA current goes to an isolation cell, as in the core. Its loop closes through its
+* own replica, and its MPC passes the trial current into a second source at the balance voltage.
+rvref_copy vref_raw vref_copy 1k
+cvref_copy vref_copy 0 2p
+xinput_copy vsense vref_copy rep_copy en fast input_replica iin={trial * 781.25n}
+xisolation_copy vdd 0 vref_copy rep_copy sum_copy ibota_copy ota_copy ota_copy isolation
+esum_copy sum_copy 0 balance 0 1
 vc7 c7 0 {vdd * bit(trial, 128)}
 vc6 c6 0 {vdd * bit(trial, 64)}
 vc5 c5 0 {vdd * bit(trial, 32)}
@@ -66,7 +74,7 @@ vpar_step par_step 0 {step}
 
 .control
 set num_threads=1
-save v(cmp) v(vdd) i(ehold) i(v.xinput.vsense_master) v(par_tedge) v(par_step)
+save v(cmp) v(vdd) i(ehold) i(v.xinput.vsense_master) i(v.xinput.vprobe) v(par_tedge) v(par_step)
 
 * each case: previous code, trial code, input offset from the trial current
 set previous_codes = ( 14 12 0 128 )
@@ -102,6 +110,7 @@ foreach case 1 2 3 4
     let offset = $offsets[$case]
     let step_current = v(par_step)
     alter itrim dc = trial_current + offset - replica_current - step_current
+    set replica_intended = "$&replica_current"
     let input_ua = 1e6 * (trial_current + offset)
     echo "code = $trial_codes[$case]"
     echo "input_ua = $&input_ua"
@@ -122,6 +131,13 @@ foreach case 1 2 3 4
       let settled = final lt half
     end
     meas tran tflip when v(cmp) = $&half $edge = last
+
+    * The trim sources are exact, so the input error is what the replica delivered from the edge on
+    * less the master's current at the operating point.
+    let tend = time[length(time) - 1]
+    meas tran delivered avg i(v.xinput.vprobe) from=$&tedge to=$&tend
+    let input_error_na = 1e9 * (delivered - $replica_intended)
+    echo "input_error_na = $&input_error_na"
     if started and settled
       let flip = 1e6 * (tflip - tedge)
       echo "$figure = $&flip"

@@ -3,8 +3,15 @@ Design review
 
 The plan was reviewed before design by reviewers with no part in it, who worked
 concrete cases by hand from the kit's model files. A second reading of the plan
-and the specification added cases 11 to 13. Each row gives the failing case, how
-serious it is, what was done, the run or test that covers it, and where it stands.
+and the specification added cases A to C. After the first circuit had been built,
+it was read as netlists and decks and run on inputs of its own, and the plan for
+the drawn array, the model and the logic was read against it, which gave cases
+11 to 18. Cases 19 to 21 came from the same reading of the first circuit. Each
+row gives the failing case, how serious it is, what was done, the run or test
+that covers it, and where it stands.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +105,7 @@ serious it is, what was done, the run or test that covers it, and where it stand
        table was trusted. The whole CI run, sign-off included, took 7 minutes on 8 cores.
      - CI's own run time.
      - fixed
-   * - 11
+   * - A
      - Nothing measures the 39 nA resolution. A comparator needing 300 nA would pass
        every code row, yet shift the 12/13 and 13/14 transitions by 300 nA in
        opposite directions, a DNL of -0.77 LSB.
@@ -111,7 +118,7 @@ serious it is, what was done, the run or test that covers it, and where it stand
      - ``resolve`` (comparator_resolution, at most 3 us, and decision_time, at
        most 7.5 us, both project rows).
      - fixed
-   * - 12
+   * - B
      - The lower clamp is checked only at about 2 uA of follower current, while the
        MSB trial at a 1 uA input drives it to about 99 uA.
      - serious
@@ -120,7 +127,7 @@ serious it is, what was done, the run or test that covers it, and where it stand
        150 uA.
      - ``loop`` (comparator_phase_margin, every state).
      - fixed
-   * - 13
+   * - C
      - At slow process, 105 C and 1.7 V the trip was thought to sit 0 to 70 mV above
        the low edge.
      - serious
@@ -129,3 +136,117 @@ serious it is, what was done, the run or test that covers it, and where it stand
        crossing stays as a project row.
      - ``carry`` and ``convert`` at ss, 105 C, 1.7 V (project rows).
      - wrong for this design; row kept
+
+Review of the first circuit and of the plan for the drawn array
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 11
+     - The bench replica does not deliver small currents. ``convert`` at tt with
+       1.0 and 1.2 uA gave code 0 where 1 is due, because the sense supply
+       delivered 4 nA and 0.10 uA in place of 2.0 and 2.4 uA. The servo slewed at
+       a rate set by the input and was slowed 1000 times before it had arrived.
+     - serious
+     - The servo's error is taken relative to the current, so it settles as fast
+       at 1 uA as at 250 uA, and the master is set from the operating point
+       before the supply ramp. Every transient bench prints ``input_error_na``,
+       the replica's delivered current less the intended input.
+     - ``input_error``, ``input_error_250k``, ``input_error_resolve``,
+       ``input_error_recovery`` (within 10 nA at every corner), ``code_lowest``
+       and ``code_zero``, all project rows.
+     - fixed, see the results table in the README
+   * - 12
+     - The follower loop had 46.0 degrees at ss_cold and 100 uA against its
+       45 degree row, and drawing the array would remove its only wire load on
+       ``sum``, while the wiring between blocks is not extracted.
+     - serious
+     - A nulling resistor in series with the Miller capacitor (worst 69.5 degrees
+       on the schematic). The wiring between blocks keeps estimated loads in its
+       own cell, ``bugle_wiring``, used by the core and by every bench that wires
+       the blocks itself.
+     - ``loop`` with the extracted array (comparator_phase_margin).
+     - fixed, see the results table in the README
+   * - 13
+     - Once the array has a layout, no configuration would run the schematic's
+       Monte Carlo carry.
+     - serious
+     - ``carry_schematic`` instantiates the schematic netlisted as
+       ``dac_schematic``, which no layout key replaces. It shares its body with
+       ``carry``.
+     - ``msb_carry_schematic`` in ``signoff/bugle.toml``, ``msb_carry`` in
+       ``signoff/dac.toml``.
+     - fixed
+   * - 14
+     - A threshold taken from ``resolve`` carries a second array's mismatch draw.
+     - serious
+     - The model's thresholds will come from one array in one run, or once per
+       corner without mismatch.
+     - ``linearity`` and ``agree``, with the model; not built yet.
+     - not built yet (``signoff/pending``)
+   * - 15
+     - The listed measurement tests would pass an INL of the wrong sign or twice
+       too large, or a missing-code count stuck at 0.
+     - minor
+     - A bowed transfer with an INL peak of +0.5 LSB and its mirror, and a code of
+       zero width, join the tests.
+     - The measurement tests, with the model; not built yet.
+     - not built yet (``signoff/pending``)
+   * - 16
+     - Code 255 could never count as missing when T(255) lies above full scale.
+     - minor
+     - Code 0 is missing when T(1) is not above zero, code 255 when T(255) is not
+       below 200 uA.
+     - The measurement tests and ``linearity``; not built yet.
+     - not built yet (``signoff/pending``)
+   * - 17
+     - The stock sky130hd platform names only the typical library, so the flow
+       would time no slow or fast corner.
+     - minor
+     - The flow script sets CORNERS to slow and fast with the kit's libraries.
+     - ``flow``, with the logic rows; not built yet.
+     - not built yet (``signoff/pending``)
+   * - 18
+     - At 250 kHz a 39 nA decision at ss_cold takes 4.9 us, longer than the 4 us
+       bit, so an input close to a transition can land one code off.
+     - minor (stretch)
+     - The README says that ``clock_250k`` holds for the mid-code inputs only.
+     - ``resolve`` (decision_time).
+     - documented
+   * - 19
+     - ``node_noise`` read 23.6 nA rms at ff_hot against its 13 nA share.
+     - minor
+     - Split by device, 22.4 nA was the first inverter's flicker noise, referred
+       through ``sum`` while ``sum`` is the clamped follower loop's virtual
+       ground, which counts a source inside the loop the inverter's gain too
+       much. The bench now reads the noise at ``x``, where the decision is taken
+       (see the design notes). A four times larger inverter NMOS, read at
+       ``sum``, had only reached 19.0 nA.
+     - ``noise`` (node_noise).
+     - fixed in the measurement
+   * - 20
+     - ``carry`` and ``resolve`` held the bias cell's OTA current output at 0.8 V
+       with a voltage source.
+     - minor
+     - Both load it with an isolation cell, as in the core. In ``carry`` that
+       cell holds a 10 uA input at ``vref``, and the low edge is found by
+       bisection, because a DC sweep with the cell in place needs gmin stepping
+       at every point.
+     - ``carry``, ``carry_schematic``, ``resolve``.
+     - fixed
+   * - 21
+     - Below some input the OTA cannot hold ``rep`` within 5 mV, and the next
+       conversion after such a period was never shown.
+     - minor
+     - The lowest held input is measured at each corner and given in the README.
+       The ``recovery`` bench converts 50.391 uA after 96 us with no input.
+     - ``recovery_corners``, ``recovery_typical`` (project rows).
+     - see the results table in the README
