@@ -52,6 +52,7 @@ budget: all
 	$(PYTHON) budget/error_budget.py --noise-from-signoff
 
 signoff: all
+	signoff run signoff/dac.toml
 	signoff run signoff/bugle.toml
 
 clean:
