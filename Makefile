@@ -63,24 +63,32 @@ isolation-characterization: netlist
 	cd tests/cases && ngspice -b isolation_loop.sp
 
 # Crossings of the specification's ranges that CI does not run: each block's shortest bench and the
-# mid-code conversions once at each crossing, two ngspice runs at a time. Every run goes on after a
-# failure, and the target fails at the end if any run failed or missed a row.
+# conversions once at each crossing (each row at its own inputs: the five mid-code inputs, the
+# lowest codes and the input error), two ngspice runs at a time for each crossing
+# (make -j 3 crossings runs three crossings at once). Every run goes on after a failure, and the
+# target fails at the end if any run failed or missed a row.
 CROSSINGS := ff_1v7_hot:105 ss_1v9_cold:-20 ss_low_rc:-20 ff_high_rc:105 tt_cold:-20 tt_hot:105
 CROSSING_BENCHES := carry loop resolve noise convert
-MID_CODES := 10.547u,50.391u,100.391u,150.391u,194.922u
+CROSSING_TARGETS := $(foreach crossing,$(CROSSINGS),crossing-$(firstword $(subst :, ,$(crossing))))
 
-.PHONY: crossings
-crossings: all
+.PHONY: crossings $(CROSSING_TARGETS)
+crossings: $(CROSSING_TARGETS)
+	@cat $(CROSSING_TARGETS:crossing-%=build/crossings/%.failed) > build/crossings/failed
+	@if [ -s build/crossings/failed ]; then echo "crossings: failed or missed a row:"; cat build/crossings/failed; exit 1; fi
+	@echo "crossings: every run ended and met its rows"
+
+$(CROSSING_TARGETS): crossing-%: all
 	@mkdir -p build/crossings
-	@failed=""; \
-	for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    inputs=""; [ $$bench = convert ] && inputs="--at iin=$(MID_CODES)"; \
-	    command="signoff sim crossings/crossings.toml $$bench --corner $$corner --at temp=$$temp $$inputs --samples 0 -j 2 --out build/crossings/$$corner/$$bench"; \
-	    echo "$$command"; \
-	    $$command > build/crossings/$$corner-$$bench.log 2>&1 || failed="$$failed $$corner/$$bench"; \
-	    grep '^row ' build/crossings/$$corner-$$bench.log; \
-	  done; \
-	done; \
-	if [ -n "$$failed" ]; then echo "crossings: failed or missed a row:$$failed"; exit 1; fi
+	@corner=$*; temp=$(lastword $(subst :, ,$(filter $*:%,$(CROSSINGS)))); \
+	: > build/crossings/$$corner.failed; \
+	for bench in $(CROSSING_BENCHES); do \
+	  command="signoff sim crossings/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples 0 -j 2 --out build/crossings/$$corner/$$bench"; \
+	  echo "$$command"; \
+	  $$command > build/crossings/$$corner-$$bench.log 2>&1 || echo "$$corner/$$bench" >> build/crossings/$$corner.failed; \
+	  grep '^row ' build/crossings/$$corner-$$bench.log; \
+	done
+
+# The results table of doc/crossings.rst, from the logs of the last make crossings
+.PHONY: crossings-table
+crossings-table:
+	$(PYTHON) crossings/table.py build/crossings doc/crossings_results.rst

@@ -1,14 +1,20 @@
 * Bench input: the LDO's sense replica, its gate servoed from an identical master
 .subckt input_replica vsense vref rep en fast params: iin=10u
 
+* The replica and its master stand for the LDO's sense replica and are not part of the converter, so
+* they are kept out of the mismatch draw: mult enters the kit's pfet_01v8 model only in its threshold
+* mismatch term, as 1 / sqrt(l w mult), and 1e12 makes that term a millionth of its size. Drawn, their
+* own mismatch moved the delivered input by up to -993 nA at 150.391 uA (mismatch sample 2 at tt).
+.param bench_unmatched=1e12
+
 * replica, a long pfet_01v8 saturated at 200 mV up to 200 uA, with a probe on its drain
-xreplica drain gate vsense vsense sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50
+xreplica drain gate vsense vsense sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50 mult={bench_unmatched}
 vprobe drain rep 0
 
 * The master runs from a supply of its own that is up from the start, so the operating point
 * before the supply ramp already sets the master to iin times en, however small. Its drain sits
 * 200 mV below that supply until the sense supply is up, then as far as vref is below vsense.
-xmaster master master_gate master_supply master_supply sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50
+xmaster master master_gate master_supply master_supply sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50 mult={bench_unmatched}
 vmaster_supply master_supply 0 {vdd}
 vsense_master master held 0
 bheld held 0 v = vdd - 0.2 - (v(vsense, vref) - 0.2) * sensed_up(v(vsense) / vdd)

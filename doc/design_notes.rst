@@ -204,3 +204,105 @@ Fix
    (5.5 nA) and the bench replica (2.3 nA). The first inverter is 0.4 nA. The
    bench prints these shares beside ``in_rms_na`` and writes every device's
    share to ``contributions.txt`` in its run folder.
+
+Bench replica too slow at small inputs
+--------------------------------------
+
+Symptom
+   ``convert`` at tt with 1.0 and 1.2 uA gave code 0 where 1 is due. The
+   sense supply delivered 4 nA and 0.10 uA in place of 2.0 and 2.4 uA (replica
+   and master together). At ss_cold 1.5 uA delivered about 0.15 uA.
+
+Cause
+   The servo's error was the master's current less ``iin``, so its gate slewed
+   at a rate set by ``iin`` during the short fast phase, and was then slowed
+   1000 times before it had arrived. At 1 uA it had covered a small part of
+   the way.
+
+Fix
+   The error is taken relative to the current, (actual - target) / (actual +
+   target + 1 uA), so the servo slews and settles as fast at 1 uA as at
+   250 uA. The master runs from a supply of its own that is up from the
+   start, so the operating point before the supply ramp already sets it. Both
+   gates are driven the servo's voltage below their sources, so the sense
+   supply's ramp does not reach the servo, and a 20 ns filter keeps the
+   master's gate-drain displacement current out of each time step. Every
+   transient bench prints ``input_error_na``, held within 10 nA by the
+   ``input_error`` rows.
+
+Low edge of the carry bench took minutes
+----------------------------------------
+
+Symptom
+   Once the bias cell's OTA current output was loaded by an isolation cell, as
+   in the core, in place of a 0.8 V source, the DC sweep that finds the
+   array's low edge needed gmin stepping at every point and took minutes.
+
+Cause
+   The isolation cell's loop must be closed for each operating point; with
+   its OTA railed or both inputs on one node, each DC step starts from a point
+   that Newton's method cannot reach directly.
+
+Fix
+   The isolation cell holds a 10 uA input at ``vref``, and the low edge (where
+   the MSB has lost 39 nA) is found by 12 steps of bisection on operating
+   points, each starting from the last, which resolves it to 0.2 mV.
+
+Conversions four times slower after the servo change
+----------------------------------------------------
+
+Symptom
+   One ``convert`` run took about 80 s of CPU at tt against about 25 s before,
+   and the whole CI run 38 to 57 minutes against its aim of 30.
+
+Cause
+   The ``.tran`` line gave no maximum step, so ngspice held every step at the
+   10 ns print interval: 25 617 accepted time points over 223 us. The extracted
+   array's 607 capacitors make each point dearer than on the schematic.
+
+Fix
+   A maximum step of 50 ns, a two-hundredth of a 10 us bit. The truncation-error
+   control still takes small steps at every clock edge and decision. At tt and
+   100.391 uA this took 8 576 points and 38 s, with the same codes, supply
+   current and input error as the 10 ns run and ``rep`` within 1 uV of it.
+
+Painted shapes at the wrong scale in the drawn array
+----------------------------------------------------
+
+Symptom
+   In the first drawings of ``dac`` the painted shapes came out at twice their
+   size, and the generated devices were shifted from their places, so wires
+   missed the devices' contacts.
+
+Cause
+   Magic's ``box values`` reads its numbers in the units last set, and the
+   kit's device generator sets and expects Magic's default internal units,
+   while the script's coordinates are in microns.
+
+Fix
+   Every helper that paints, labels or places sets ``units microns`` first,
+   and ``device`` switches to the default units around the generator call
+   only. All coordinates are rounded to the 5 nm grid.
+
+Mismatch samples two codes low
+------------------------------
+
+Symptom
+   On 10 mismatch samples at tt, sample 2 gave 63, 127, 190 and 247 for
+   50.391, 100.391, 150.391 and 194.922 uA, two codes low at the top, while the
+   other samples were within one code.
+
+Cause
+   The bench's own devices were in the draw. The replica and its master are
+   two ``pfet_01v8`` whose threshold mismatch set the replica 0.66 % below the
+   master: sample 2 delivered 993 nA less than the intended 150.391 uA
+   (``input_error_na`` in its log), and samples 1 and 6 354 and 427 nA less.
+   The converter was judged against an input that was not there.
+
+Fix
+   The replica and master stand for the LDO's sense replica, whose match is
+   not the converter's, so the bench keeps them out of the draw with ``mult``,
+   which the kit's model uses only in its mismatch term. Sample 2 then gives
+   192 and 249 at 150.391 and 194.922 uA. The input error left in the samples,
+   -4 to -15 nA, is the replica-drain loop's own offset moving ``rep``, which
+   belongs to the converter.

@@ -250,3 +250,23 @@ Review of the first circuit and of the plan for the drawn array
        The ``recovery`` bench converts 50.391 uA after 96 us with no input.
      - ``recovery_corners``, ``recovery_typical`` (project rows).
      - see the results table in the README
+   * - 22
+     - On 10 mismatch samples of the whole converter at tt, sample 2 gave two
+       codes low at 150.391 and 194.922 uA.
+     - serious
+     - The bench's replica and master were in the mismatch draw and delivered
+       up to 993 nA less than the intended input. They stand for the LDO's sense
+       replica, so the bench keeps them out of the draw (see the design notes).
+     - ``code_mismatch`` (project row, 10 samples at tt).
+     - fixed
+   * - 23
+     - At the crossings the carry without mismatch is +120 to +121 nA at 105 C
+       against -66 to -67 nA at -20 C, while ``msb_carry`` judges it with
+       mismatch at -20 C only, and the error budget's Vds and leakage entry
+       gives 2.0 nA.
+     - minor
+     - No change to the array: with 30 mismatch samples at 105 C the carry's
+       mean and 3 sigma reach 256 to 259 nA at the three corners, inside
+       390 nA. The hot carry becomes a row of its own.
+     - ``msb_carry_hot`` (project row, 30 samples at 105 C, every corner).
+     - covered

@@ -76,29 +76,17 @@ proc rect {layer x0 y0 x1 y1} {
 proc col_x {col} { expr {$col * $::pitch_x} }
 proc row_y {row} { expr {$row * $::pitch_y} }
 
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+# A via of one cut between two metals, each metal a square of half side pad about the cut
+proc via {cut lower upper pad half x y} {
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    rect metal4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    rect via3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
-    rect metal5 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
-    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-}
+proc via1 {x y} { via via1 metal1 metal2 0.3 0.15 $x $y }
+proc via2 {x y} { via via2 metal2 metal3 0.3 0.15 $x $y }
+proc via3 {x y} { via via3 metal3 metal4 0.35 0.17 $x $y }
+proc via4 {x y} { via via4 metal4 metal5 0.85 0.6 $x $y }
 
 proc wire_x {layer x0 x1 y half} {
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
