@@ -248,8 +248,9 @@ Review of the first circuit and of the plan for the drawn array
      - minor
      - The lowest held input is measured at each corner and given in the README.
        The ``recovery`` bench converts 50.391 uA after 96 us with no input.
-     - ``recovery_corners``, ``recovery_typical`` (project rows).
-     - see the results table in the README
+     - ``recovery_corners``, ``recovery_typical`` (project rows); the held
+       inputs are in the README's section on where ``rep`` is held.
+     - fixed
    * - 22
      - On 10 mismatch samples of the whole converter at tt, sample 2 gave two
        codes low at 150.391 and 194.922 uA.

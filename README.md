@@ -18,54 +18,90 @@ The input arrives through the LDO's PMOS sense replica, whose drain must sit at 
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/bugle.toml` in the CI run of this tree (7 minutes on 8 cores, SIGNOFF OPEN with the pending rows below). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). Rows marked "own" are the project's own, from the design review and the error budget.
+Every figure of the results table comes from `signoff run` in the CI run named under it, on the extracted array: `dac` is drawn in Magic, extracted with its wiring capacitance, and that netlist replaces the schematic in every bench of `signoff/bugle.toml`. The other leaves are xschem netlists with junction areas and estimated wire loads, and the wiring between blocks is estimated in `spice/wiring.spice`. The column "From" says whether a row ran on the extracted array or on the `dac` schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). Rows marked "own" are the project's own, from the design review and the error budget.
 
-| Row | Limit | Worst figure | Where | State |
-|---|---|---|---|---|
-| code_typical | 0 codes | 0 (codes 13, 64, 128, 192, 249) | tt, all five inputs | met |
-| code_corners | within 1 code | 0 | every corner | met |
-| replica_max | within 5 mV | 2.7 mV | ss_cold, 50.391 uA | met |
-| replica_min | within 5 mV | -3.1 mV | ss_cold, 50.391 uA | met |
-| supply_current | at most 100 uA | 74.4 uA | tt, 10.547 uA | met |
-| msb_carry | 3 sigma within 390 nA | -229 nA (mean -69 nA, sigma 59 nA, 30 samples) | tt, -20 C | met |
-| loop_phase_margin | at least 55 deg | 78.6 deg | ff_hot, 1 uA | met |
-| comparator_phase_margin | at least 45 deg | 46.0 deg | ss_cold, 100 uA | met |
-| clock_250k (stretch) | within 1 code | 0 | every corner | met |
-| comparator_resolution (own) | at most 3 us | 2.5 us | ss_cold | met |
-| decision_time (own) | at most 7.5 us | 4.9 us | ss_cold | met |
-| reference_phase_margin (own) | at least 55 deg | 71.8 deg | ss_cold | met |
-| low_edge_margin (own) | at least 100 mV | 407 mV | ss_cold | met |
-| low_edge_margin_slow_hot, code_slow_hot (own) | 100 mV, 1 code | 359 mV, 0 | ss, 1.7 V, 105 C | met |
-| node_noise (own) | at most 13 nA rms | 23.6 nA rms (estimate from .noise) | ff_hot | missed, pending |
-| dnl, inl, missing_codes, model_agreement, logic rows | | not built yet | | pending |
+| Row | Limit | Worst figure | Where | From | State |
+|---|---|---|---|---|---|
+| code_typical | 0 codes | 0 (codes 13, 64, 128, 192, 249) | tt, all five inputs | extracted | met |
+| code_corners | within 1 code | 0 | every corner | extracted | met |
+| replica_max | within 5 mV | 2.92 mV | ss_cold, 10.547 uA | extracted | met |
+| replica_min | within 5 mV | -2.87 mV | ss_cold, 50.391 uA | extracted | met |
+| supply_current | at most 100 uA | 74.3 uA | tt, 10.547 uA | extracted | met |
+| msb_carry | 3 sigma within 390 nA | -245 nA (mean -64 nA, sigma 61 nA, 30 samples) | tt, -20 C | extracted | met |
+| loop_phase_margin | at least 55 deg | 78.5 deg | ff_hot, 1 uA | extracted | met |
+| comparator_phase_margin | at least 45 deg | 67.3 deg | ss_cold, 100 uA | extracted | met |
+| clock_250k (stretch) | within 1 code | 0, mid-code inputs only (see below) | every corner | extracted | met |
+| dnl_stretch_max, dnl_stretch_min (stretch) | within 0.5 LSB | not measured, no `linearity` bench yet | | | not built |
+| msb_carry_schematic (own) | 3 sigma within 390 nA | -214 nA (mean -56 nA, sigma 53 nA, 30 samples) | tt, -20 C | schematic | met |
+| msb_carry_hot (own) | 3 sigma within 390 nA | 258 nA (mean 122 nA, sigma 45 nA, 30 samples) | tt, 105 C | extracted | met |
+| code_mismatch (own) | within 1 code | +1 (49 of 50 exact) | tt, 194.922 uA, sample 7 | extracted | met |
+| comparator_resolution (own) | at most 3 us | 2.55 us | ss_cold | extracted | met |
+| decision_time (own) | at most 7.5 us | 4.96 us | ss_cold | extracted | met |
+| node_noise (own) | at most 13 nA rms | 6.07 nA rms (estimate from .noise, read at `x`) | ff_hot | extracted | met |
+| reference_phase_margin (own) | at least 55 deg | 71.6 deg | ss_cold, 1 uA | extracted | met |
+| low_edge_margin (own) | at least 100 mV | 407 mV | ss_cold | extracted | met |
+| low_edge_margin_slow_hot, code_slow_hot (own) | 100 mV, 1 code | 359 mV, 0 | ss, 1.7 V, 105 C | extracted | met |
+| input_error (own) | within 10 nA | 4.8 nA | ff_hot, 194.922 uA | extracted | met |
+| input_error_250k (own) | within 10 nA | 4.9 nA | ff_hot, 194.922 uA | extracted | met |
+| input_error_resolve (own) | within 10 nA | 2.2 nA | ff_hot | extracted | met |
+| input_error_recovery (own) | within 10 nA | 0.77 nA | ff_hot | extracted | met |
+| code_lowest (own) | within 1 code | 0 (codes 1 and 2) | every corner | extracted | met |
+| code_zero (own) | 0 codes at 0.391 uA | 0 | every corner | extracted | met |
+| recovery_corners, recovery_typical (own) | 1 code, 0 at tt | 0 | every corner | extracted | met |
+| dnl, inl, missing_codes, model_agreement, logic rows | | not built yet | | | pending |
+
+The run: `.ci/run` on a clean clone of commit f442a40, with an empty HOME, 1343 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN (every miss is a pending row: the model and logic rows that are not built yet) and `signoff/dac.toml` SIGNOFF PASS. The planted faults `compensation_on_rep` (in `bugle.toml`) and `bit0_stack_width` (in `dac.toml`) were both caught. Since that commit only documents have changed: this README and one row of `doc/design_review.rst`.
 
 The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The logic's own power will come from the flow's report once the logic goes through the standard-cell flow.
 
 `signoff/pending` lists every row, part and fault that is not met or not built yet, with its best figure and the reason. Only SIGNOFF PASS is signed off; while rows stand in the pending list the run ends in SIGNOFF OPEN.
 
+### The 250 kHz clock
+
+`clock_250k` (a stretch row) is met on the five mid-code inputs only. At ss_cold the comparator takes 4.9 us to decide on 39 nA after a trial-code edge (`decision_time`), longer than the 4 us bit of a 250 kHz clock, so an input within about 39 nA of a transition can come out one code off there. The mid-code inputs lie half an LSB (390 nA) from every transition, ten times that overdrive, and there every corner converts right at 250 kHz. At 100 kHz the bit is 10 us and every corner decides in time.
+
+### Where rep is held
+
+With little or no input the replica-drain OTA reaches the end of its output range and `rep` falls below `vref`. The lowest input at which `rep` stays within 5 mV of `vref` through a conversion, from `signoff sim signoff/bugle.toml convert --corner C --at temp=T --at iin=...` on the extracted array:
+
+| Corner | Held at | Not held at |
+|---|---|---|
+| tt | 5 nA (rep -1.04 mV) | 0 (rep -12.2 mV) |
+| ss_cold | 0, no input (rep -1.34 mV) | |
+| ff_hot | 30 nA (rep -4.54 mV) | 20 nA (rep -6.40 mV) |
+
+Inputs tried: 0, 20, 50, 100, 200 and 391 nA at every corner, and 5 and 10 nA at tt and 30 and 40 nA at ff_hot; every input above the one given was held too. All three are far below the middle of code 0 (391 nA). Below them `rep` is free to fall, which the specification allows; the `recovery` bench (rows `recovery_corners` and `recovery_typical`) converts 50.391 uA right after 96 us with no input.
+
+### The drawn array
+
+`layout/dac.tcl` draws `dac` in Magic (`make layout`, `build/layout/dac.gds`); `signoff/dac.toml` checks it alone: DRC, LVS against the schematic, extraction, and `msb_carry` on the extracted array. In the CI run named above it gave zero DRC errors, an LVS match and `msb_carry` at -245 nA on the extracted array, and reported, without binding them to any row, `dac.area_um2` 52596 (239.4 by 219.7 um) and `dac.wiring_fF` 2187.4.
+
+![dac layout](doc/dac_layout.png)
+
 ### Error budget
 
-Half an LSB (390 nA) is split at the MSB carry. `budget/error_budget.py --noise-from-signoff` computes each entry from the kit's model files, short ngspice runs and the `noise` bench. Its last run on this tree gave:
+Half an LSB (390 nA) is split at the MSB carry. `make budget` (`budget/error_budget.py --noise-from-signoff`) computes each entry from the kit's model files, short ngspice runs on the `dac` schematic and the `noise` bench. Its last run, on the tree of the CI run named above, gave:
 
 | Entry | Figure | Share |
 |---|---|---|
 | Branch mismatch, 3 sigma at -20 C | 149.6 nA | 273 nA |
 | Vds error and off-branch leakage at ff_hot | 2.0 nA | 39 nA |
 | Comparator resolution | 39 nA, held by `comparator_resolution` | 39 nA |
-| Node noise, 3 sigma | 70.9 nA (estimate) | 39 nA |
-| Total | 261.4 nA | 390 nA |
+| Node noise, 3 sigma | 18.2 nA (estimate, from `noise` on the extracted array) | 39 nA |
+| Total | 208.8 nA | 390 nA |
 
-The kit's threshold-mismatch coefficient for `nfet_01v8` is 3.356 mV um (3.284 mV um at 15 x 11 um), and gm/Id of an element at 12.5 uA is 7.9 per volt at -20 C. The least element area that meets the mismatch share is 49.5 um2, against the 165 um2 used. The node-noise entry is over its share, which the pending list records.
+The kit's threshold-mismatch coefficient for `nfet_01v8` is 3.356 mV um (3.284 mV um at 15 x 11 um), and gm/Id of an element at 12.5 uA is 7.9 per volt at -20 C. The least element area that meets the mismatch share is 49.5 um2, against the 165 um2 used. The Vds entry comes from the MSB's output resistance and the off-branch leakage at ff_hot; it does not hold the temperature-dependent part of the carry that the crossings showed (-66 nA at -20 C, +121 nA at 105 C without mismatch), which the rows `msb_carry` and `msb_carry_hot` judge with mismatch instead.
 
 ## Blocks
 
 | Cell | Form | Contents |
 |---|---|---|
-| `dac` | xschem, `xschem/dac.sch` | Reference unit (two strings of two 15 x 11 um elements), bits 7 to 4 as 8, 4, 2 and 1 such units, bits 3 to 0 as series stacks of 2, 4, 8 and 16 elements, a 16-element dummy stack, one cascode per branch sized to its current, starved gate-switch drivers, edge dummies |
+| `dac` | xschem, `xschem/dac.sch`; drawn by `layout/dac.tcl` | Reference unit (two strings of two 15 x 11 um elements), bits 7 to 4 as 8, 4, 2 and 1 such units, bits 3 to 0 as series stacks of 2, 4, 8 and 16 elements, a 16-element dummy stack, one cascode per branch sized to its current, starved gate-switch drivers, edge dummies |
 | `bias` | xschem, `xschem/bias.sch` | Wide-swing cascode bias `vcn`, an lvt follower that buffers the gate line `vbn` from the reference drain, MIM decoupling, the OTA bias current |
 | `isolation` | xschem, `xschem/isolation.sch` | Folded-cascode OTA with an NMOS input pair, MPC (`pfet_01v8_lvt`, 800 / 2 um), 5.4 pF of MIM compensation |
 | `comparator` | xschem, `xschem/comparator.sch` | lvt inverter with a Miller capacitor, lvt NMOS and PMOS followers onto `sum`, second lvt inverter |
-| `bugle_core` | SPICE, `spice/bugle_core.spice` | The four leaves wired together |
+| `bugle_wiring` | SPICE, `spice/wiring.spice` | Estimated loads of the wiring between blocks, which is not drawn: 47 fF on `sum` (MPC's drain bus to the array, 200 um, and on to the comparator, 300 um) and 28 fF on each of `vbn` and `vcn` (300 um from the bias cell), metal 2 at 1 um width |
+| `bugle_core` | SPICE, `spice/bugle_core.spice` | The four leaves and the wiring cell wired together |
 | `sar` | SystemVerilog, `rtl/sar.sv` | SAR register, code register and `valid`, with a one-vector wrapper `rtl/sar_cosim.sv` for ngspice's d_cosim through Verilator |
 
 ### Ports of `bugle_core`
@@ -87,16 +123,21 @@ The SAR logic runs one conversion every 10 clocks. Clock 0 clears the trial regi
 Two commands do everything on a fresh machine, from the project root:
 
 ```
-make signoff      # netlists the leaves, builds the SAR library, runs signoff run signoff/bugle.toml
+make signoff      # netlists the leaves, draws the array, builds the SAR library, runs signoff run on signoff/dac.toml and signoff/bugle.toml
 make test         # builds the same, then runs the unit tests (error budget, SAR logic with an ideal comparator)
 ```
 
-`.ci/run` installs the Python packages in `requirements.txt`, checks for the tools below, and runs both.
+`.ci/run` installs the Python packages in `requirements.txt`, checks for the tools below, builds, runs `make test`, and runs `signoff run` whole on every configuration in `signoff/`. It fails on SIGNOFF FAIL from either.
 
-Tools the project needs, which come with the machine image: the `signoff` sign-off command, ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's `vlnggen`), GNU make, Python 3 with numpy and pytest, and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `signoff` is the project's sign-off and the last line of its run is the verdict.
+Tools the project needs, which come with the machine image: the `signoff` sign-off command, ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's `vlnggen`), Magic, Netgen and KLayout (its Python module under `$PYTHON_EXE`), GNU make, Python 3 with numpy and pytest, and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `signoff` is the project's sign-off and the last line of its run is the verdict: only SIGNOFF PASS is signed off.
 
-`make isolation-characterization` runs the isolation cell's own characterization deck (`tests/cases/isolation_loop.sp`, tt only) and is not part of CI.
+Other targets, not part of CI:
+
+- `make layout` draws the array into `build/layout/dac.gds`; `make layout-png` renders `doc/dac_layout.png` from it with KLayout.
+- `make -j 3 crossings` runs the crossings of the specification's ranges that CI does not run, and `make crossings-table` writes their results table, `doc/crossings_results.rst`.
+- `make budget` runs the error budget.
+- `make isolation-characterization` runs the isolation cell's own characterization deck (`tests/cases/isolation_loop.sp`, tt only).
 
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the design review with the run that covers each. `doc/design_notes.rst` keeps each design failure met on the way.
+`doc/design_review.rst` keeps the findings of the design reviews with the run that covers each. `doc/design_notes.rst` keeps each design failure met on the way, with its symptom, cause and fix. `doc/crossings.rst` gives the crossings of the specification's ranges that CI does not run, with their results, and the spread of codes over the mismatch samples.
