@@ -264,7 +264,8 @@ Fix
    A maximum step of 50 ns, a two-hundredth of a 10 us bit. The truncation-error
    control still takes small steps at every clock edge and decision. At tt and
    100.391 uA this took 8 576 points and 38 s, with the same codes, supply
-   current and input error as the 10 ns run and ``rep`` within 1 uV of it.
+   current and input error as the 10 ns run and ``rep`` within 1 uV of it. The
+   whole CI run on a clean clone then took 1343 s.
 
 Painted shapes at the wrong scale in the drawn array
 ----------------------------------------------------
