@@ -61,7 +61,8 @@ vpar_t0 par_t0 0 {t0}
 vpar_tstep par_tstep 0 {tstep}
 vpar_level par_level 0 {level_before}
 
-* Output every 10 ns, time step at most 50 ns (a two-hundredth of a 10 us bit); the truncation-error
+* Output every 10 ns, time step at most 50 ns (a two-hundredth of a 10 us bit, an eightieth of the
+* 4 us bit at 250 kHz); the truncation-error
 * control still takes small steps at every clock edge and decision. At tt and 100.391 uA a run with
 * 10 ns steps gave the same codes, supply current and input error, and rep within 1 uV, in twice the time.
 .tran 10n {t0 + 20.3 * tclk} 0 50n

@@ -50,7 +50,7 @@ Every figure of the results table comes from `signoff run` in the CI run named u
 | recovery_corners, recovery_typical (own) | 1 code, 0 at tt | 0 | every corner | extracted | met |
 | dnl, inl, missing_codes, model_agreement, logic rows | | not built yet | | | pending |
 
-The run: `.ci/run` on a clean clone of commit f442a40, with an empty HOME, 1343 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN (every miss is a pending row: the model and logic rows that are not built yet) and `signoff/dac.toml` SIGNOFF PASS. The planted faults `compensation_on_rep` (in `bugle.toml`) and `bit0_stack_width` (in `dac.toml`) were both caught. Since that commit only documents have changed: this README and one row of `doc/design_review.rst`.
+The run: `.ci/run` on a clean clone of commit f442a40, with an empty HOME, 1343 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN (every miss is a pending row: the model and logic rows that are not built yet) and `signoff/dac.toml` SIGNOFF PASS. The planted faults `compensation_on_rep` (in `bugle.toml`) and `bit0_stack_width` (in `dac.toml`) were both caught. Since that commit only documents, comments and one row's description have changed.
 
 The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The logic's own power will come from the flow's report once the logic goes through the standard-cell flow.
 
