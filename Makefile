@@ -58,6 +58,13 @@ signoff: all
 clean:
 	rm -rf build spec
 
+# The model's transitions at tt, without mismatch, for the SAR logic's testbench; the table is
+# generated and committed
+.PHONY: transitions
+transitions: all
+	signoff sim signoff/bugle.toml linearity --corner tt --samples 0 --out build/transitions
+	$(PYTHON) -m model.export build/transitions/spec/linearity/tt/linearity.json rtl/transitions_tt.txt
+
 .PHONY: isolation-characterization
 isolation-characterization: netlist
 	cd tests/cases && ngspice -b isolation_loop.sp

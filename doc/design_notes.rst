@@ -307,3 +307,37 @@ Fix
    192 and 249 at 150.391 and 194.922 uA. The input error left in the samples,
    -4 to -15 nA, is the replica-drain loop's own offset moving ``rep``, which
    belongs to the converter.
+
+The lower clamp read at the balance voltage
+-------------------------------------------
+
+Symptom
+   The model's first block run stopped with the lower clamp at 0.9538 V, the same
+   as the balance voltage, at tt.
+
+Cause
+   The enables are piecewise-linear sources that step from the previous code to
+   the trial code at the trial edge, and an operating point sees only their value
+   at time zero. The run meant for code 128 had the previous code at 0, so every
+   branch was off.
+
+Fix
+   Every operating point of the model sets the previous code equal to the trial
+   code. Only the threshold transients step from one to the other.
+
+Gmin stepping at every held operating point
+-------------------------------------------
+
+Symptom
+   The branch runs of the model took 19 s at tt, and the log showed a failed
+   dynamic gmin stepping at nearly every operating point.
+
+Cause
+   With no input current the isolation cell's cascode carries nothing, so its OTA
+   runs into a rail and each operating point falls back on gmin stepping. The same
+   trap is noted in the carry bench.
+
+Fix
+   While ``sum`` is held, the replica drain gets 10 uA. It flows into the holding
+   source and never reaches the array's probe. The branch runs now take 14 s, with
+   the same currents.

@@ -188,32 +188,37 @@ Review of the first circuit and of the plan for the drawn array
    * - 14
      - A threshold taken from ``resolve`` carries a second array's mismatch draw.
      - serious
-     - The model's thresholds will come from one array in one run, or once per
-       corner without mismatch.
-     - ``linearity`` and ``agree``, with the model; not built yet.
-     - not built yet (``signoff/pending``)
+     - The model's thresholds come from the same array, bias and comparator as
+       its branch currents, in runs of one netlist and one seed. The threshold
+       runs read code 128's own current at the balance voltage and search the
+       input about it. Each run checks that it finds the first run's balance
+       voltage, so a second draw would stop it.
+     - ``linearity`` and ``agree``.
+     - fixed
    * - 15
      - The listed measurement tests would pass an INL of the wrong sign or twice
        too large, or a missing-code count stuck at 0.
      - minor
      - A bowed transfer with an INL peak of +0.5 LSB and its mirror, and a code of
        zero width, join the tests.
-     - The measurement tests, with the model; not built yet.
-     - not built yet (``signoff/pending``)
+     - The measurement tests (``tests/test_transfer.py``).
+     - fixed
    * - 16
      - Code 255 could never count as missing when T(255) lies above full scale.
      - minor
      - Code 0 is missing when T(1) is not above zero, code 255 when T(255) is not
        below 200 uA.
-     - The measurement tests and ``linearity``; not built yet.
-     - not built yet (``signoff/pending``)
+     - The measurement tests and ``linearity`` (missing_codes).
+     - fixed
    * - 17
      - The stock sky130hd platform names only the typical library, so the flow
        would time no slow or fast corner.
      - minor
-     - The flow script sets CORNERS to slow and fast with the kit's libraries.
-     - ``flow``, with the logic rows; not built yet.
-     - not built yet (``signoff/pending``)
+     - The flow script sets CORNERS to slow and fast with the kit's
+       ``ss_n40C_1v60`` and ``ff_n40C_1v95`` libraries, and OpenSTA times the
+       routed logic again with each corner loaded alone.
+     - ``flow`` (logic_setup_slack, logic_hold_slack).
+     - fixed
    * - 18
      - At 250 kHz a 39 nA decision at ss_cold takes 4.9 us, longer than the 4 us
        bit, so an input close to a transition can land one code off.

@@ -1,0 +1,131 @@
+"""SAR logic bench and reset test in Icarus, through their runners."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB_NA = 781.25
+
+
+@pytest.fixture(scope="module", autouse=True)
+def icarus():
+    for tool in ("iverilog", "vvp", "patch"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+
+
+def write_transitions(path, values, header="# T(1) to T(255) in nA\n"):
+    path.write_text(header + "".join(f"{value:.4f}\n" for value in values))
+    return path
+
+
+def ideal(count=255):
+    return [k * LSB_NA for k in range(1, count + 1)]
+
+
+def run(command, folder, *arguments, cwd=ROOT):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(
+        [str(command), *map(str, arguments)],
+        cwd=cwd, env=environment, capture_output=True, text=True, timeout=300,
+    )
+    return result, result.stdout + result.stderr
+
+
+def figure(log, name):
+    values = re.findall(rf"^{name} = (\d+)\s*$", log, re.M)
+    return int(values[-1]) if values else None
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "project"
+    (copy / "rtl").mkdir(parents=True)
+    for name in ("sar.sv", "sar_tb.sv", "sar_reset_tb.sv", "logic.sh", "reset.sh"):
+        shutil.copy2(ROOT / "rtl" / name, copy / "rtl" / name)
+    return copy
+
+
+def test_bench_passes_on_ideal_transitions(tmp_path):
+    transitions = write_transitions(tmp_path / "ideal.txt", ideal())
+    result, log = run(ROOT / "rtl" / "logic.sh", tmp_path / "run", transitions)
+    assert result.returncode == 0, log
+    assert "conversions checked: 261" in log
+    assert figure(log, "failures") == 0, log
+
+
+def test_bench_takes_comments_blank_lines_and_crlf(tmp_path):
+    lines = ["# typical corner", ""] + [f"  {value}" for value in ideal()]
+    transitions = tmp_path / "crlf.txt"
+    transitions.write_bytes("\r\n".join(lines).encode() + b"\r\n")
+    result, log = run(ROOT / "rtl" / "logic.sh", tmp_path / "run", transitions)
+    assert result.returncode == 0, log
+    assert figure(log, "failures") == 0, log
+
+
+def test_bench_follows_uneven_transitions(tmp_path):
+    values = [k * LSB_NA + 300.0 * ((k % 7) - 3) / 3.0 for k in range(1, 256)]
+    transitions = write_transitions(tmp_path / "uneven.txt", values)
+    result, log = run(ROOT / "rtl" / "logic.sh", tmp_path / "run", transitions)
+    assert result.returncode == 0, log
+    assert figure(log, "failures") == 0, log
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "long", "swapped", "repeated", "text"])
+def test_bad_transitions_file_is_an_error(tmp_path, case):
+    values = ideal()
+    path = tmp_path / f"{case}.txt"
+    if case == "short":
+        write_transitions(path, values[:254])
+    elif case == "long":
+        write_transitions(path, values + [200500.0])
+    elif case == "swapped":
+        values[40], values[41] = values[41], values[40]
+        write_transitions(path, values)
+    elif case == "repeated":
+        values[100] = values[99]
+        write_transitions(path, values)
+    elif case == "text":
+        write_transitions(path, values)
+        path.write_text(path.read_text().replace("7812.5000\n", "7812.5 nA\n"))
+    result, log = run(ROOT / "rtl" / "logic.sh", tmp_path / "run", path)
+    assert result.returncode != 0, log
+    assert figure(log, "failures") is None, log
+
+
+def test_planted_fault_gives_failures(tmp_path):
+    copy = project_copy(tmp_path)
+    patch = ROOT / "tests" / "faults" / "code_before_clock9.patch"
+    applied = subprocess.run(
+        ["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True,
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    transitions = write_transitions(tmp_path / "ideal.txt", ideal())
+
+    result, log = run(copy / "rtl" / "logic.sh", tmp_path / "run", transitions, cwd=copy)
+    assert result.returncode == 0, log
+    # Every even code reads one higher: 128 in the sweep and code 86 after the reset
+    assert figure(log, "failures") == 129, log
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    result, log = run(ROOT / "rtl" / "reset.sh", tmp_path / "run")
+    assert result.returncode == 0, log
+    assert "rising edges checked after release: 356" in log
+    assert figure(log, "unknown_outputs") == 0, log
+
+
+def test_reset_counts_a_register_left_out_of_reset(tmp_path):
+    copy = project_copy(tmp_path)
+    source = copy / "rtl" / "sar.sv"
+    text, count = re.subn(r"^\s*code\s*<= 8'd0;\n", "", source.read_text(), flags=re.M)
+    assert count == 1
+    source.write_text(text)
+
+    result, log = run(copy / "rtl" / "reset.sh", tmp_path / "run", cwd=copy)
+    assert result.returncode == 0, log
+    # code stays unknown until the first valid, 9 edges after release
+    assert figure(log, "unknown_outputs") == 72, log
