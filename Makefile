@@ -99,3 +99,6 @@ $(CROSSING_TARGETS): crossing-%: all
 .PHONY: crossings-table
 crossings-table:
 	$(PYTHON) crossings/table.py build/crossings doc/crossings_results.rst
+
+# Datasheet plots and tables
+include doc/doc.mk

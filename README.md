@@ -92,6 +92,24 @@ Half an LSB (390 nA) is split at the MSB carry. `make budget` (`budget/error_bud
 
 The kit's threshold-mismatch coefficient for `nfet_01v8` is 3.356 mV um (3.284 mV um at 15 x 11 um), and gm/Id of an element at 12.5 uA is 7.9 per volt at -20 C. The least element area that meets the mismatch share is 49.5 um2, against the 165 um2 used. The Vds entry comes from the MSB's output resistance and the off-branch leakage at ff_hot; it does not hold the temperature-dependent part of the carry that the crossings showed (-66 nA at -20 C, +121 nA at 105 C without mismatch), which the rows `msb_carry` and `msb_carry_hot` judge with mismatch instead.
 
+### The model
+
+`model/` computes the converter's transfer from block runs of one corner and one mismatch sample. `python3 -m model.linearity` is the command of the `linearity` bench. It writes one netlist of bias, `dac` (extracted), isolation cell and comparator through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs it three times in ngspice, so every run draws the same mismatch. Each run checks that it finds the first run's balance voltage again.
+
+1. The balance voltage of `sum` (every branch off, no input), the upper clamp (1 LSB of input over an empty array) and the lower clamp (code 128, no input).
+2. With `sum` held at the balance voltage and at each clamp, the array's current with every branch off (`i_off`), with each bit alone and with the dummy alone. The weights `w[b]` are read at the balance voltage and the slopes `s[b]` between the clamps.
+3. The thresholds. From each clamp, the trial code steps to 128 with the input a little above or below code 128's own current at the balance voltage, and `cmp` is read one 100 kHz bit later. Five bisection steps over +-200 nA find the input at which the decision turns, to 12.5 nA. The node noise comes from `.noise`, read at `x` as in the `noise` bench.
+
+The trial current of code k is I(k) = i_off + sum of (w[b] + s[b] dv) over its set bits, and the transition into code k is T(k) = I(k) + theta. The clamp, and with it theta and the decision voltage dv, is that of the last decision for k: the upper one when the next higher bit of k is set (or for code 128), else the lower one. Each T(k) takes a draw of the node noise with a fixed seed, and the noise's 3 sigma is printed beside the result as an estimate. `model/transfer.py` then gives DNL over codes 1 to 254, end-point INL through T(1) and T(255), missing codes (code 0 when T(1) is not above zero, code 255 when T(255) is not below 200 uA), the gain error and the offset. `tests/test_transfer.py` checks these measures on transfers with known answers.
+
+`python3 -m model.agree` is the `agree` bench. It runs the same netlist with every bit of codes 13, 64, 127, 128, 192 and 249 set together at the balance voltage, and prints the model's I(k) from the single-branch runs less the array's current. The branch table (strings, series depth, element size) lives in `model/branches.py`, which both the model and the error budget read, and is checked against the `dac` netlist.
+
+### The SAR logic
+
+`rtl/sar_tb.sv` is a self-checking testbench in Icarus (`rtl/logic.sh`). Its comparator model sets `cmp` 2 us after each trial change when the input is above T(trial), with the transitions that the model gives at tt without mismatch (`rtl/transitions_tt.txt`, written by `make transitions`). It converts the middle of every code from 0 to 255, then 200, 210 and 250 uA (code 255), then asserts reset in mid-conversion and checks the conversions after it. `rtl/sar_reset_tb.sv` (`rtl/reset.sh`) counts every output bit that is x or z at a rising clock edge after reset is released.
+
+`flow/run.sh` takes `sar` through Yosys and the stock OpenROAD flow for sky130hd with CORNERS = slow fast (`ss_n40C_1v60`, the slower of the two `ss` libraries at 1.60 V, and `ff_n40C_1v95`), a 5 % derate and a hold margin of 0.1 ns. It then times the routed logic in OpenSTA with each corner loaded alone (`flow/sta.tcl`), and reads the route's violations, the cell area and the power from the flow's reports.
+
 ## Blocks
 
 | Cell | Form | Contents |
@@ -124,16 +142,18 @@ Two commands do everything on a fresh machine, from the project root:
 
 ```
 make signoff      # netlists the leaves, draws the array, builds the SAR library, runs signoff run on signoff/dac.toml and signoff/bugle.toml
-make test         # builds the same, then runs the unit tests (error budget, SAR logic with an ideal comparator)
+make test         # builds the same, then runs the unit tests (error budget, branch table, the model's measures, SAR logic)
 ```
 
-`.ci/run` installs the Python packages in `requirements.txt`, checks for the tools below, builds, runs `make test`, and runs `signoff run` whole on every configuration in `signoff/`. It fails on SIGNOFF FAIL from either.
+`.ci/run` installs the Python packages in `requirements.txt` (and `make` and `patch` from Debian's packages where they are missing), checks for the tools below, builds, runs `make test`, and runs `signoff run` whole on every configuration in `signoff/`. It fails on SIGNOFF FAIL from either.
 
-Tools the project needs, which come with the machine image: the `signoff` sign-off command, ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's `vlnggen`), Magic, Netgen and KLayout (its Python module under `$PYTHON_EXE`), GNU make, Python 3 with numpy and pytest, and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `signoff` is the project's sign-off and the last line of its run is the verdict: only SIGNOFF PASS is signed off.
+Tools the project needs, which come with the machine image: the `signoff` sign-off command, ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Magic, Netgen and KLayout (its Python module under `$PYTHON_EXE`), GNU make and patch, Python 3 with numpy, pytest and matplotlib, and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `signoff` is the project's sign-off and the last line of its run is the verdict: only SIGNOFF PASS is signed off.
 
 Other targets, not part of CI:
 
 - `make layout` draws the array into `build/layout/dac.gds`; `make layout-png` renders `doc/dac_layout.png` from it with KLayout.
+- `make transitions` runs the model at tt without mismatch and writes `rtl/transitions_tt.txt` for the SAR logic's testbench.
+- `make plots` makes the datasheet's plots and tables (see `doc/doc.mk`).
 - `make -j 3 crossings` runs the crossings of the specification's ranges that CI does not run, and `make crossings-table` writes their results table, `doc/crossings_results.rst`.
 - `make budget` runs the error budget.
 - `make isolation-characterization` runs the isolation cell's own characterization deck (`tests/cases/isolation_loop.sp`, tt only).
