@@ -225,7 +225,7 @@ without binding them to any row.
 
 .. include:: reported_figures.rst
 
-The other leaves are not drawn yet, so their device areas are summed from the
+The other leaves are not drawn, so their device areas are summed from the
 schematics. These sums are estimates and bind nothing.
 They leave out spacing, wells, taps and wiring, which is why the drawn array is
 larger than its own device sum. The MIM capacitors sit between metal 3 and
@@ -277,7 +277,7 @@ The 250 kHz clock
 
 At 250 kHz a bit lasts 4 us. At ss_cold the comparator needs longer than that
 to decide on 39 nA after a trial-code edge (``decision_time`` in the results
-table, 4.96 us in the CI run of commit f442a40 on the extracted array). An input
+table). An input
 within about 39 nA of a transition can therefore come out one code off at ss_cold. The mid-code inputs
 lie half an LSB (390 nA) from every transition, ten times that overdrive, and
 there every corner converts at 250 kHz (``clock_250k``). At 100 kHz every corner
