@@ -239,8 +239,8 @@ SAR logic area and power
 The area and power of ``sar`` come from the standard-cell flow
 (sky130_fd_sc_hd and OpenROAD) as ``flow.area_um2`` and ``flow.power_uw``. They
 are reported and bound by no row, and they appear in the table of reported
-figures above. Until the flow's figures are in the report of a run, that table
-marks them as pending.
+figures above. The power is the flow's estimate at the slow corner and at its
+default switching activity, not at a measured workload.
 
 Replica-drain loop
 ------------------

@@ -92,7 +92,7 @@ def parse_text(source, name, text, unit, value):
         raise DataError(f"{source}: row {name} does not say where its worst figure was taken: {text}")
     words = where.split(", ")
     corner = words[0].split()
-    return ", ".join([corner[0]] + corner[1:] + words[1:])
+    return ", ".join([corner[0]] + ([" ".join(corner[1:])] if corner[1:] else []) + words[1:])
 
 
 def read_report(path, config_path):
@@ -199,7 +199,9 @@ def printed_figure(report, name):
     bench, figure = name.split(".", 1)
     folder = Path(report["path"]).parent
     values = set()
-    for log in folder.glob(f"**/{bench}/**/run.log"):
+    # a deck bench logs to run.log, a command bench to command.log
+    logs = [*folder.glob(f"**/{bench}/**/run.log"), *folder.glob(f"**/{bench}/**/command.log")]
+    for log in logs:
         if "faults" in log.relative_to(folder).parts:
             continue
         for line in log.read_text(errors="replace").splitlines():

@@ -18,43 +18,34 @@ The input arrives through the LDO's PMOS sense replica, whose drain must sit at 
 
 ## Results
 
-Every figure of the results table comes from `signoff run` in the CI run named under it, on the extracted array: `dac` is drawn in Magic, extracted with its wiring capacitance, and that netlist replaces the schematic in every bench of `signoff/bugle.toml`. The other leaves are xschem netlists with junction areas and estimated wire loads, and the wiring between blocks is estimated in `spice/wiring.spice`. The column "From" says whether a row ran on the extracted array or on the `dac` schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). Rows marked "own" are the project's own, from the design review and the error budget.
+Every figure here comes from `signoff run` in the CI run named below, on the extracted array unless the column "From" says otherwise: `dac` is drawn in Magic, extracted with its wiring capacitance, and that netlist replaces the schematic in every bench of `signoff/bugle.toml`. The other leaves are xschem netlists with junction areas and estimated wire loads, and the wiring between blocks is estimated in `spice/wiring.spice`. The linearity rows come from the model (below), built from block runs of the same extracted array, and the logic rows from the RTL in Icarus and from the routed netlist of the OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 105 C, low R and C). The datasheet's results table (`doc/datasheet.rst`) gives every row, the project's own rows too, with its margin.
 
-| Row | Limit | Worst figure | Where | From | State |
-|---|---|---|---|---|---|
-| code_typical | 0 codes | 0 (codes 13, 64, 128, 192, 249) | tt, all five inputs | extracted | met |
-| code_corners | within 1 code | 0 | every corner | extracted | met |
-| replica_max | within 5 mV | 2.92 mV | ss_cold, 10.547 uA | extracted | met |
-| replica_min | within 5 mV | -2.87 mV | ss_cold, 50.391 uA | extracted | met |
-| supply_current | at most 100 uA | 74.3 uA | tt, 10.547 uA | extracted | met |
-| msb_carry | 3 sigma within 390 nA | -245 nA (mean -64 nA, sigma 61 nA, 30 samples) | tt, -20 C | extracted | met |
-| loop_phase_margin | at least 55 deg | 78.5 deg | ff_hot, 1 uA | extracted | met |
-| comparator_phase_margin | at least 45 deg | 67.3 deg | ss_cold, 100 uA | extracted | met |
-| clock_250k (stretch) | within 1 code | 0, mid-code inputs only (see below) | every corner | extracted | met |
-| dnl_stretch_max, dnl_stretch_min (stretch) | within 0.5 LSB | not measured, no `linearity` bench yet | | | not built |
-| msb_carry_schematic (own) | 3 sigma within 390 nA | -214 nA (mean -56 nA, sigma 53 nA, 30 samples) | tt, -20 C | schematic | met |
-| msb_carry_hot (own) | 3 sigma within 390 nA | 258 nA (mean 122 nA, sigma 45 nA, 30 samples) | tt, 105 C | extracted | met |
-| code_mismatch (own) | within 1 code | +1 (49 of 50 exact) | tt, 194.922 uA, sample 7 | extracted | met |
-| comparator_resolution (own) | at most 3 us | 2.55 us | ss_cold | extracted | met |
-| decision_time (own) | at most 7.5 us | 4.96 us | ss_cold | extracted | met |
-| node_noise (own) | at most 13 nA rms | 6.07 nA rms (estimate from .noise, read at `x`) | ff_hot | extracted | met |
-| reference_phase_margin (own) | at least 55 deg | 71.6 deg | ss_cold, 1 uA | extracted | met |
-| low_edge_margin (own) | at least 100 mV | 407 mV | ss_cold | extracted | met |
-| low_edge_margin_slow_hot, code_slow_hot (own) | 100 mV, 1 code | 359 mV, 0 | ss, 1.7 V, 105 C | extracted | met |
-| input_error (own) | within 10 nA | 4.8 nA | ff_hot, 194.922 uA | extracted | met |
-| input_error_250k (own) | within 10 nA | 4.9 nA | ff_hot, 194.922 uA | extracted | met |
-| input_error_resolve (own) | within 10 nA | 2.2 nA | ff_hot | extracted | met |
-| input_error_recovery (own) | within 10 nA | 0.77 nA | ff_hot | extracted | met |
-| code_lowest (own) | within 1 code | 0 (codes 1 and 2) | every corner | extracted | met |
-| code_zero (own) | 0 codes at 0.391 uA | 0 | every corner | extracted | met |
-| recovery_corners, recovery_typical (own) | 1 code, 0 at tt | 0 | every corner | extracted | met |
-| dnl, inl, missing_codes, model_agreement, logic rows | | not built yet | | | pending |
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| code_typical | 0 codes | 0 (codes 13, 64, 128, 192, 249) | tt, all five inputs | extracted |
+| code_corners | within 1 code | 0 | every corner | extracted |
+| replica_max | within 5 mV | 2.92 mV | ss_cold, 10.547 uA | extracted |
+| replica_min | within 5 mV | -2.88 mV | ss_cold, 50.391 uA | extracted |
+| supply_current | at most 100 uA | 74.3 uA | tt, 10.547 uA | extracted |
+| msb_carry | 3 sigma within 390 nA | -245 nA (30 samples) | tt, -20 C | extracted |
+| loop_phase_margin | at least 55 deg | 78.5 deg | ff_hot, 1 uA | extracted |
+| comparator_phase_margin | at least 45 deg | 67.3 deg | ss_cold, 100 uA | extracted |
+| dnl_max, dnl_min | within 0.7 LSB | +0.204 LSB, -0.251 LSB (20 samples a corner) | ff_hot sample 8, ss_cold sample 6 | model |
+| inl_max, inl_min | within 1 LSB | +0.168 LSB, -0.154 LSB | ff_hot samples 18 and 16 | model |
+| missing_codes | 0 | 0 | every corner and sample | model |
+| model_agreement | within 156 nA | 0.001 nA | every corner | model against extracted |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL |
+| logic_setup_slack | at least 0 | 97.19 ns | slow corner, 5 % derate | routed netlist |
+| logic_hold_slack | at least 0 | 0.099 ns | fast corner, 5 % derate | routed netlist |
+| logic_route | 0 | 0 violations | | routed netlist |
+| clock_250k (stretch) | within 1 code | 0, mid-code inputs only (see below) | every corner | extracted |
+| dnl_stretch_max, dnl_stretch_min (stretch) | within 0.5 LSB | +0.204 LSB, -0.251 LSB | | model |
 
-The run: `.ci/run` on a clean clone of commit f442a40, with an empty HOME, 1343 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN (every miss is a pending row: the model and logic rows that are not built yet) and `signoff/dac.toml` SIGNOFF PASS. The planted faults `compensation_on_rep` (in `bugle.toml`) and `bit0_stack_width` (in `dac.toml`) were both caught. Since that commit only documents, comments and one row's description have changed.
+The run: `.ci/run` on a clean clone of commit 8781805, with an empty HOME, 1014 s on 8 cores. Both `signoff/bugle.toml` and `signoff/dac.toml` ended SIGNOFF PASS, with `signoff/pending` empty. The four planted faults were caught: `compensation_on_rep` (loop_phase_margin, 24.1 deg at ss_cold), `bit1_track_on_bit3` (model_agreement, 7.69 uA at ff_hot) and `code_before_clock9` (logic_bench, 129 failures) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Since that commit only documents and the datasheet's table generator have changed.
 
-The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The logic's own power will come from the flow's report once the logic goes through the standard-cell flow.
+The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The routed logic has 1438 um2 of cells and 0.151 uW of power at the slow corner, from the flow's reports at the flow's default switching activity.
 
-`signoff/pending` lists every row, part and fault that is not met or not built yet, with its best figure and the reason. Only SIGNOFF PASS is signed off; while rows stand in the pending list the run ends in SIGNOFF OPEN.
+`signoff/pending` lists every row, part and fault that is not met or not built, with its best figure and the reason. Only SIGNOFF PASS is signed off.
 
 ### The 250 kHz clock
 
@@ -62,7 +53,7 @@ The SAR logic runs as a Verilator model inside ngspice and draws nothing there, 
 
 ### Where rep is held
 
-With little or no input the replica-drain OTA reaches the end of its output range and `rep` falls below `vref`. The lowest input at which `rep` stays within 5 mV of `vref` through a conversion, from `signoff sim signoff/bugle.toml convert --corner C --at temp=T --at iin=...` on the extracted array:
+With little or no input the replica-drain OTA reaches the end of its output range and `rep` falls below `vref`. The lowest input at which `rep` stays within 5 mV of `vref` through two conversions, from runs of the convert deck on the extracted array at commit 2ab8ae8 (`make plots`, table `doc/rep_hold.rst` in the datasheet):
 
 | Corner | Held at | Not held at |
 |---|---|---|
@@ -70,7 +61,7 @@ With little or no input the replica-drain OTA reaches the end of its output rang
 | ss_cold | 0, no input (rep -1.34 mV) | |
 | ff_hot | 30 nA (rep -4.54 mV) | 20 nA (rep -6.40 mV) |
 
-Inputs tried: 0, 20, 50, 100, 200 and 391 nA at every corner, and 5 and 10 nA at tt and 30 and 40 nA at ff_hot; every input above the one given was held too. All three are far below the middle of code 0 (391 nA). Below them `rep` is free to fall, which the specification allows; the `recovery` bench (rows `recovery_corners` and `recovery_typical`) converts 50.391 uA right after 96 us with no input.
+Inputs tried at every corner: 0, 5, 10, 20, 30, 40, 50, 100 and 200 nA; every input above the one given was held too, and every run gave code 0. All three are far below the middle of code 0 (391 nA). Below them `rep` is free to fall, which the specification allows; the `recovery` bench (rows `recovery_corners` and `recovery_typical`) converts 50.391 uA right after 96 us with no input.
 
 ### The drawn array
 
