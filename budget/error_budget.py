@@ -13,6 +13,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.blocks import SimulationError, run as run_ngspice  # noqa: E402
 from model.branches import (BRANCHES, ELEMENT_LENGTH, ELEMENT_WIDTH, UNIT_CURRENT, Branch,  # noqa: E402,F401
                             TableError, branch_current, check_netlist, netlist_branches)
 
@@ -42,7 +43,6 @@ VDS_MARGIN = 0.05
 NOISE_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NGSPICE_TIMEOUT = 300
 
 
 class BudgetError(Exception):
@@ -145,31 +145,6 @@ def parse_figures(text, names):
             raise BudgetError(f"ngspice printed {name} = {hits[0]}")
         figures[name] = value
     return figures
-
-
-FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix|"
-                     r"no such vector|could not find|unknown subckt|cannot open", re.I | re.M)
-
-
-def run_ngspice(deck, folder, name):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT)
-    except FileNotFoundError:
-        raise BudgetError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BudgetError(f"ngspice {name} ran past {NGSPICE_TIMEOUT} s") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise BudgetError(f"ngspice {name} exited with {result.returncode}; see {log}")
-    if failure := FAILURE.search(text):
-        raise BudgetError(f"ngspice {name}: '{failure.group(0).strip()}'; see {log}")
-    return text
 
 
 def nfet(name, drain, gate, source, width, length):
@@ -419,7 +394,7 @@ def main(argv=None):
             noise_source, noise_rms = noise_from_signoff()
         elif not args.noise_log:
             missing.append("node noise (give --noise-log FILE or --noise-from-signoff)")
-    except (BudgetError, TableError) as error:
+    except (BudgetError, TableError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         if any(folder.glob("*.log")):
             print(f"simulation decks and logs kept in {folder}", file=sys.stderr)

@@ -3,14 +3,8 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-  work=$SIGNOFF_DIR
-else
-  mkdir -p "$root/build"
-  work=$(mktemp -d "$root/build/flow.XXXXXX")
-fi
-mkdir -p "$work"
-work=$(cd "$work" && pwd)
+source "$root/rtl/run_folder.sh"
+work=$(run_folder "$root" flow)
 
 fail() { echo "flow: $*"; exit 1; }
 

@@ -4,13 +4,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 transitions=$(realpath -m "${1:-$root/rtl/transitions_tt.txt}")
 
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-  work=$SIGNOFF_DIR
-else
-  mkdir -p "$root/build"
-  work=$(mktemp -d "$root/build/logic.XXXXXX")
-fi
-mkdir -p "$work"
+source "$root/rtl/run_folder.sh"
+work=$(run_folder "$root" logic)
 
 command -v iverilog >/dev/null 2>&1 || { echo "logic: iverilog is not on PATH"; exit 1; }
 [ -f "$transitions" ] || { echo "logic: no transitions file at $transitions"; exit 1; }

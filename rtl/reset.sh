@@ -3,13 +3,8 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-  work=$SIGNOFF_DIR
-else
-  mkdir -p "$root/build"
-  work=$(mktemp -d "$root/build/reset.XXXXXX")
-fi
-mkdir -p "$work"
+source "$root/rtl/run_folder.sh"
+work=$(run_folder "$root" reset)
 
 command -v iverilog >/dev/null 2>&1 || { echo "reset: iverilog is not on PATH"; exit 1; }
 

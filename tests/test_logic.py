@@ -44,7 +44,7 @@ def figure(log, name):
 def project_copy(tmp_path):
     copy = tmp_path / "project"
     (copy / "rtl").mkdir(parents=True)
-    for name in ("sar.sv", "sar_tb.sv", "sar_reset_tb.sv", "logic.sh", "reset.sh"):
+    for name in ("sar.sv", "sar_tb.sv", "sar_reset_tb.sv", "logic.sh", "reset.sh", "run_folder.sh"):
         shutil.copy2(ROOT / "rtl" / name, copy / "rtl" / name)
     return copy
 
