@@ -41,7 +41,7 @@ Every figure here comes from `signoff run` in the CI run named below, on the ext
 | clock_250k (stretch) | within 1 code | 0, mid-code inputs only (see below) | every corner | extracted |
 | dnl_stretch_max, dnl_stretch_min (stretch) | within 0.5 LSB | +0.204 LSB, -0.251 LSB | | model |
 
-The run: `.ci/run` on a clean clone of commit 8781805, with an empty HOME, 1014 s on 8 cores. Both `signoff/bugle.toml` and `signoff/dac.toml` ended SIGNOFF PASS, with `signoff/pending` empty. The four planted faults were caught: `compensation_on_rep` (loop_phase_margin, 24.1 deg at ss_cold), `bit1_track_on_bit3` (model_agreement, 7.69 uA at ff_hot) and `code_before_clock9` (logic_bench, 129 failures) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Since that commit only documents and the datasheet's table generator have changed.
+The run: `.ci/run` on a clean clone of commit 8781805, with an empty HOME, 1014 s on 8 cores. Both `signoff/bugle.toml` and `signoff/dac.toml` ended SIGNOFF PASS, with `signoff/pending` empty. The four planted faults were caught: `compensation_on_rep` (loop_phase_margin, 24.1 deg at ss_cold), `bit1_track_on_bit3` (model_agreement, 7.69 uA at ff_hot) and `code_before_clock9` (logic_bench, 129 failures) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Since that commit the documents and the datasheet's table generator have changed, and the error budget and the logic's runners share one ngspice runner and one run-folder helper with the model, with the same figures.
 
 The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The routed logic has 1438 um2 of cells and 0.151 uW of power at the slow corner, from the flow's reports at the flow's default switching activity.
 
