@@ -83,6 +83,8 @@ PYTHON
 ) || fail "the flow's reports could not be read"
 
 echo "flow: power is the flow's slow-corner estimate at its default switching activity"
-echo "setup_slack_ns = $slow_setup"
-echo "hold_slack_ns = $fast_hold"
+# Each row takes the worse of the two corners
+worse() { python3 -c 'import sys; print(min(float(sys.argv[1]), float(sys.argv[2])))' "$1" "$2"; }
+echo "setup_slack_ns = $(worse "$slow_setup" "$fast_setup")"
+echo "hold_slack_ns = $(worse "$slow_hold" "$fast_hold")"
 echo "$figures"

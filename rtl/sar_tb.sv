@@ -105,11 +105,29 @@ module sar_tb;
     $display("FAIL at %0d ns: %s", $time, message);
   endfunction
 
+  // Trial register after clock edge edge_count of a conversion, from the one before it: edge 1
+  // clears it, edge 2 sets bit 7, and each later edge keeps or clears the bit under test by the
+  // comparator model and sets the next lower bit
+  function automatic logic [7:0] trial_after(input int edge_count, input logic [7:0] previous,
+                                             input real input_na);
+    logic [7:0] tested;
+    if (edge_count == 1) return 8'd0;
+    if (edge_count == 2) return 8'h80;
+    tested = 8'd1 << (CLOCKS_PER_CODE - edge_count);
+    return ((input_na > transition_na[previous]) ? previous : (previous & ~tested)) | (tested >> 1);
+  endfunction
+
   // Clock edges of a conversion, counted from the end of the last one
   task automatic run_edges(input int edges, input real input_na);
+    logic [7:0] expected_trial;
+    expected_trial = 8'd0;
     iin_na = input_na;
     for (int edge_count = 1; edge_count <= edges; edge_count++) begin
+      expected_trial = trial_after(edge_count, expected_trial, input_na);
       @(negedge clk);
+      if (trial !== expected_trial)
+        fail($sformatf("%g nA: trial %0d after clock edge %0d, expected %0d",
+                       input_na, trial, edge_count, expected_trial));
       if (valid !== (edge_count == CLOCKS_PER_CODE))
         fail($sformatf("%g nA: valid = %b after clock edge %0d of %0d",
                        input_na, valid, edge_count, CLOCKS_PER_CODE));

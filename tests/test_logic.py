@@ -118,14 +118,35 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert figure(log, "unknown_outputs") == 0, log
 
 
-def test_reset_counts_a_register_left_out_of_reset(tmp_path):
+# Unknown state bits with one register left out of reset: each shows just after release with the
+# clock held; step keeps every later state unknown, code stays unknown until the first valid
+@pytest.mark.parametrize("register, expected", [("step", 1428), ("trial", 8), ("code", 80), ("valid", 1)])
+def test_reset_counts_a_register_left_out_of_reset(tmp_path, register, expected):
     copy = project_copy(tmp_path)
     source = copy / "rtl" / "sar.sv"
-    text, count = re.subn(r"^\s*code\s*<= 8'd0;\n", "", source.read_text(), flags=re.M)
+    text, count = re.subn(rf"^\s*{register}\s*<= \d+'[bd]0;\n", "", source.read_text(), flags=re.M)
     assert count == 1
     source.write_text(text)
 
     result, log = run(copy / "rtl" / "reset.sh", tmp_path / "run", cwd=copy)
     assert result.returncode == 0, log
-    # code stays unknown until the first valid, 9 edges after release
-    assert figure(log, "unknown_outputs") == 72, log
+    assert re.search(r"^unknown state bits just after release, clock held: [1-9]", log, re.M), log
+    assert figure(log, "unknown_outputs") == expected, log
+
+
+def test_bench_catches_a_trial_left_uncleared_at_clock_0(tmp_path):
+    copy = project_copy(tmp_path)
+    source = copy / "rtl" / "sar.sv"
+    text, count = re.subn(r"4'd0: trial_next = 8'd0;", "4'd0: ;", source.read_text())
+    assert count == 1
+    source.write_text(text)
+    transitions = write_transitions(tmp_path / "ideal.txt", ideal())
+
+    result, log = run(copy / "rtl" / "logic.sh", tmp_path / "run", transitions, cwd=copy)
+    assert result.returncode == 0, log
+    # Codes still come out right, since clock 1 loads 0x80 whole, so only the trial check sees it:
+    # once at clock 0 of every conversion that follows a non-zero trial (all but those of codes 0
+    # and 1 and the first after the reset, and once in the conversion cut by the reset)
+    fails = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert all("after clock edge 1," in line for line in fails), log
+    assert figure(log, "failures") == 259, log
