@@ -8,13 +8,19 @@
 .param bench_unmatched=1e12
 
 * replica, a long pfet_01v8 saturated at 200 mV up to 200 uA, with a probe on its drain
+* Junction areas as the kit's xschem symbols give them for 50 fingers of 20 um (ad, as, pd, ps).
 xreplica drain gate vsense vsense sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50 mult={bench_unmatched}
++ ad=145 as=150.8 pd=1014.5 ps=1055.08
 vprobe drain rep 0
+
+* wire estimate: the LDO's sense replica to the converter's rep pin, 200 um of metal 2 at 1 um width
+cwire_rep rep 0 19f
 
 * The master runs from a supply of its own that is up from the start, so the operating point
 * before the supply ramp already sets the master to iin times en, however small. Its drain sits
 * 200 mV below that supply until the sense supply is up, then as far as vref is below vsense.
 xmaster master master_gate master_supply master_supply sky130_fd_pr__pfet_01v8 W=1000 L=2 nf=50 mult={bench_unmatched}
++ ad=145 as=150.8 pd=1014.5 ps=1055.08
 vmaster_supply master_supply 0 {vdd}
 vsense_master master held 0
 bheld held 0 v = vdd - 0.2 - (v(vsense, vref) - 0.2) * sensed_up(v(vsense) / vdd)

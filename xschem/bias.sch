@@ -75,3 +75,20 @@ C {lab_pin.sym} 780 800 0 0 {name=l45 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 820 830 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 800 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {gate capacitor, 4 x 8.5 pF, dominant pole of the reference loop} 860 820 0 0 0.25 0.25 {}
+T {Wire estimates until the cell is drawn: 0.1 fF/um, metal 1 or 2 at 0.5 to 1 um width over field} 2000 -260 0 0 0.3 0.3 {}
+C {capa.sym} 2000 0 0 0 {name=CWB m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2000 -30 0 1 {name=lw0a sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2000 30 0 1 {name=lw0b sig_type=std_logic lab=vss}
+T {vbn: follower source to its sinks and the MIM bank, 150 um} 2040 0 0 0 0.25 0.25 {}
+C {capa.sym} 2000 160 0 0 {name=CWV m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2000 130 0 1 {name=lw1a sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2000 190 0 1 {name=lw1b sig_type=std_logic lab=vss}
+T {vcn: generator to its MIM bank, 150 um} 2040 160 0 0 0.25 0.25 {}
+C {capa.sym} 2000 320 0 0 {name=CWI m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2000 290 0 1 {name=lw2a sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2000 350 0 1 {name=lw2b sig_type=std_logic lab=vss}
+T {iref: along the gate capacitor bank to the follower gate, 200 um} 2040 320 0 0 0.25 0.25 {}
+C {capa.sym} 2000 480 0 0 {name=CWP m=1 value=4f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2000 450 0 1 {name=lw3a sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2000 510 0 1 {name=lw3b sig_type=std_logic lab=vss}
+T {pb: PMOS mirror gate line, 40 um} 2040 480 0 0 0.25 0.25 {}

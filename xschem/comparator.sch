@@ -55,3 +55,12 @@ C {lab_pin.sym} 1200 -130 0 1 {name=l33 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1200 -70 0 1 {name=l34 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 1180 -100 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {nulling resistor, 51 k at tt (47 to 55 k over corners), narrowest poly for the least area. It moves the Miller zero into the left half plane, above the follower loop's crossover, which adds about 20 degrees at clamps of a few uA} 1240 -100 0 0 0.25 0.25 {}
+T {Wire estimates until the cell is drawn: 0.1 fF/um, metal 1 or 2 at 0.5 to 1 um width over field} 1800 -260 0 0 0.3 0.3 {}
+C {capa.sym} 1800 0 0 0 {name=CWX m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 -30 0 1 {name=lw0a sig_type=std_logic lab=x}
+C {lab_pin.sym} 1800 30 0 1 {name=lw0b sig_type=std_logic lab=vss}
+T {x from the first inverter to both follower gates, the Miller capacitor and the second inverter, 50 um} 1840 0 0 0 0.25 0.25 {}
+C {capa.sym} 1800 160 0 0 {name=CWS m=1 value=4f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 130 0 1 {name=lw1a sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1800 190 0 1 {name=lw1b sig_type=std_logic lab=vss}
+T {sum from the inverter gates to both follower sources and the nulling resistor, 40 um} 1840 160 0 0 0.25 0.25 {}

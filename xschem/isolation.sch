@@ -167,3 +167,36 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
 C {opin.sym} -400 240 0 0 {name=p7 lab=ota}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=gate}
 T {isolation: the OTA holds rep at vref through MPC} -400 -120 0 0 0.4 0.4 {}
+T {Wire estimates until the cell is drawn: 0.1 fF/um, metal 1 or 2 at 0.5 to 1 um width over field} 2400 -260 0 0 0.3 0.3 {}
+C {capa.sym} 2400 0 0 0 {name=CWG m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 -30 0 1 {name=lw0a sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2400 30 0 1 {name=lw0b sig_type=std_logic lab=vss}
+T {OTA output and MPC gate: along MPC's 80 fingers and to the compensation bank, 200 um} 2440 0 0 0 0.25 0.25 {}
+C {capa.sym} 2400 160 0 0 {name=CWR m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 130 0 1 {name=lw1a sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2400 190 0 1 {name=lw1b sig_type=std_logic lab=vss}
+T {rep: MPC's source bus and on to the input pair's gate, 150 um} 2440 160 0 0 0.25 0.25 {}
+C {capa.sym} 2400 320 0 0 {name=CWS m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 290 0 1 {name=lw2a sig_type=std_logic lab=sum}
+C {lab_pin.sym} 2400 350 0 1 {name=lw2b sig_type=std_logic lab=vss}
+T {sum: MPC's drain bus, 100 um} 2440 320 0 0 0.25 0.25 {}
+C {capa.sym} 2400 480 0 0 {name=CWP m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 450 0 1 {name=lw3a sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2400 510 0 1 {name=lw3b sig_type=std_logic lab=vss}
+T {pb: PMOS bias line over the current sources, 150 um} 2440 480 0 0 0.25 0.25 {}
+C {capa.sym} 2400 640 0 0 {name=CWC m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 610 0 1 {name=lw4a sig_type=std_logic lab=pc}
+C {lab_pin.sym} 2400 670 0 1 {name=lw4b sig_type=std_logic lab=vss}
+T {pc: PMOS cascode gate line, 100 um} 2440 640 0 0 0.25 0.25 {}
+C {capa.sym} 2400 800 0 0 {name=CWF1 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 770 0 1 {name=lw5a sig_type=std_logic lab=f1}
+C {lab_pin.sym} 2400 830 0 1 {name=lw5b sig_type=std_logic lab=vss}
+T {folding node f1, 50 um} 2440 800 0 0 0.25 0.25 {}
+C {capa.sym} 2400 960 0 0 {name=CWF2 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 930 0 1 {name=lw6a sig_type=std_logic lab=f2}
+C {lab_pin.sym} 2400 990 0 1 {name=lw6b sig_type=std_logic lab=vss}
+T {folding node f2, 50 um} 2440 960 0 0 0.25 0.25 {}
+C {capa.sym} 2400 1120 0 0 {name=CWN m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 1090 0 1 {name=lw7a sig_type=std_logic lab=nc}
+C {lab_pin.sym} 2400 1150 0 1 {name=lw7b sig_type=std_logic lab=vss}
+T {NMOS mirror gate line, 50 um} 2440 1120 0 0 0.25 0.25 {}
