@@ -280,21 +280,36 @@ def simulate_vds(folder, kit=KIT, **corner):
 
 # Node noise
 
+def parse_noise_cases(text):
+    """Every in_rms_na in a noise bench's log or in signoff's summary of it, in nA rms, each with
+    the code it was run at (None where no code was printed)."""
+    cases = []
+    code = None
+    for line in text.splitlines():
+        for found in re.finditer(r"\b(code|in_rms_na)[ \t]*=[ \t]*([^\s,;]+)", line):
+            name, word = found.groups()
+            if name == "code":
+                code = int(word) if re.fullmatch(r"\d+", word) else None
+                continue
+            parts = re.fullmatch(r"(" + NUMBER + r")(?:\.\.(" + NUMBER + r")(?:\(.*)?)?", word)
+            if not parts:
+                raise BudgetError(f"in_rms_na = {word} is not a number")
+            value = float(parts.group(2) or parts.group(1))
+            if not math.isfinite(value) or value <= 0:
+                raise BudgetError(f"in_rms_na = {word} is not a positive noise current")
+            cases.append((code, value))
+    if not cases:
+        raise BudgetError("no in_rms_na figure in the noise output")
+    return cases
+
+
+def worst_case(cases):
+    return max(cases, key=lambda case: case[1])
+
+
 def parse_noise_rms(text):
     """Largest in_rms_na in a noise bench's log or in signoff's summary of it, in nA rms."""
-    hits = re.findall(r"\bin_rms_na[ \t]*=[ \t]*([^\s,;]+)", text)
-    if not hits:
-        raise BudgetError("no in_rms_na figure in the noise output")
-    values = []
-    for word in hits:
-        parts = re.fullmatch(r"(" + NUMBER + r")(?:\.\.(" + NUMBER + r")(?:\(.*)?)?", word)
-        if not parts:
-            raise BudgetError(f"in_rms_na = {word} is not a number")
-        value = float(parts.group(2) or parts.group(1))
-        if not math.isfinite(value) or value <= 0:
-            raise BudgetError(f"in_rms_na = {word} is not a positive noise current")
-        values.append(value)
-    return max(values)
+    return worst_case(parse_noise_cases(text))[1]
 
 
 def worst_corner(values):
@@ -315,14 +330,17 @@ def signoff_noise(corner):
     text = result.stdout + result.stderr
 
     # signoff sim exits 1 when a row that reads this figure is missed; the figure itself still stands
-    missed_row_only = result.returncode == 1 and re.search(r"(?m)^noise \S+: in_rms_na=", text)
+    missed_row_only = result.returncode == 1 and re.search(r"(?m)^noise \S+( iin=\S+)?: .*\bin_rms_na=", text)
     if result.returncode != 0 and not missed_row_only:
         raise BudgetError(f"{' '.join(command)} exited with {result.returncode}:\n{text[-2000:]}")
     return text
 
 
 def noise_from_signoff(corners=NOISE_CORNERS, run=signoff_noise):
-    return worst_corner({corner: parse_noise_rms(run(corner)) for corner in corners})
+    """The worst noise over corners and cases: corner, nA rms, and the code it was run at."""
+    worst = {corner: worst_case(parse_noise_cases(run(corner))) for corner in corners}
+    corner, value = worst_corner({corner: value for corner, (code, value) in worst.items()})
+    return corner, value, worst[corner][0]
 
 
 # Budget
@@ -379,9 +397,10 @@ def main(argv=None):
     try:
         check_netlist(args.netlist)
         mismatch = kit_mismatch(args.kit)
-        noise_rms, noise_source = None, None
+        noise_rms, noise_source, noise_code = None, None, None
         if args.noise_log:
-            noise_rms, noise_source = parse_noise_rms(_read(args.noise_log)), str(args.noise_log)
+            noise_code, noise_rms = worst_case(parse_noise_cases(_read(args.noise_log)))
+            noise_source = str(args.noise_log)
 
         coefficient = vt_coefficient_mv_um(mismatch, ELEMENT_WIDTH, ELEMENT_LENGTH)
         gm_over_id = simulate_gm_over_id(folder, args.kit)
@@ -391,7 +410,7 @@ def main(argv=None):
         vds = simulate_vds(folder, args.kit)
 
         if args.noise_from_signoff:
-            noise_source, noise_rms = noise_from_signoff()
+            noise_source, noise_rms, noise_code = noise_from_signoff()
         elif not args.noise_log:
             missing.append("node noise (give --noise-log FILE or --noise-from-signoff)")
     except (BudgetError, TableError, SimulationError) as error:
@@ -434,7 +453,8 @@ def main(argv=None):
         },
         "vds": vds | {"output_resistance_rule_ohm": OUTPUT_RESISTANCE_RULE,
                       "output_resistance_ok": vds["msb_output_resistance_ohm"] >= OUTPUT_RESISTANCE_RULE},
-        "noise": {"rms_na": noise_rms, "source": noise_source, "estimate": "from .noise of the summing node"},
+        "noise": {"rms_na": noise_rms, "source": noise_source, "code": noise_code,
+                  "estimate": "from .noise of the summing node"},
     }
     args.output.write_text(json.dumps(report, indent=2) + "\n")
 
@@ -449,6 +469,9 @@ def main(argv=None):
     print(f"MSB output resistance {vds['msb_output_resistance_ohm'] / 1e6:.2f} Mohm (rule {OUTPUT_RESISTANCE_RULE / 1e6:g}), "
           f"off-branch leakage {vds['leakage_na']:.3f} nA, at ff {VDS_CORNER['vdd']:g} V {VDS_CORNER['temp']:g} C")
     print(f"comparator: {COMPARATOR_RULE}")
+    if noise_rms is not None:
+        where = " at code " + str(noise_code) if noise_code is not None else ""
+        print(f"node noise {noise_rms:.2f} nA rms, the worst case ({noise_source}{where}), estimate from .noise")
     print(f"written {args.output}")
 
     if missing:

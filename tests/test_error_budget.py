@@ -162,7 +162,33 @@ def test_worst_corner_either_order(values):
     ({"tt": "in_rms_na = 3", "ss_cold": "in_rms_na = 7", "ff_hot": "in_rms_na = 11"}, "ff_hot"),
 ])
 def test_signoff_noise_takes_worst(figures, worst):
-    assert budget.noise_from_signoff(run=figures.get) == (worst, 11.0)
+    assert budget.noise_from_signoff(run=figures.get) == (worst, 11.0, None)
+
+
+SUMMARY = ("noise ff_hot iin=100.391u: code=128, band_khz=394.63, in_rms_na=8.1796, reference_unit_na=6.7616\n"
+           "noise ff_hot iin=194.922u: code=249, band_khz=394.63, in_rms_na=14.957, reference_unit_na=13.071\n"
+           "row node_noise, missed: 14.9575 nA (at most 13) at ff_hot iin=194.922u; 2 values from 8.1796 to 14.957\n")
+
+
+def test_noise_cases_from_signoff_summary():
+    assert budget.parse_noise_cases(SUMMARY) == [(128, pytest.approx(8.1796)), (249, pytest.approx(14.957))]
+    assert budget.parse_noise_rms(SUMMARY) == pytest.approx(14.957)
+
+
+def test_noise_cases_from_a_log():
+    log = "code = 249\nband_khz = 295.33\nin_rms_na = 13.57\nreference_unit_na = 12.18\n"
+    assert budget.parse_noise_cases(log) == [(249, pytest.approx(13.57))]
+
+
+def test_signoff_noise_names_the_worst_code():
+    figures = {"tt": SUMMARY.replace("ff_hot", "tt").replace("14.957", "13.569"), "ss_cold": "in_rms_na = 7",
+               "ff_hot": SUMMARY}
+    assert budget.noise_from_signoff(run=figures.get) == ("ff_hot", pytest.approx(14.957), 249)
+
+
+def test_noise_case_with_a_bad_figure_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.parse_noise_cases(SUMMARY.replace("8.1796", "none"))
 
 
 def test_signoff_noise_fails_on_one_bad_corner():
