@@ -13,7 +13,7 @@ def main():
         check_netlist()
         run = blocks.environment()
         figures = blocks.simulate(run["folder"], run["header"], run["netlist"], agree_codes=blocks.AGREE_CODES,
-                                  thresholds=False, noise=False)
+                                  thresholds=False)
     except (blocks.SimulationError, TableError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1

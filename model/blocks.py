@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from .branches import BITS
-from .transfer import IDEAL_LSB, Blocks
+from .transfer import IDEAL_LSB, Blocks, bits_of, previous_trial, threshold_case, trial_current
 
 ROOT = Path(__file__).resolve().parents[1]
 NGSPICE_TIMEOUT = 1800
@@ -16,9 +16,10 @@ NGSPICE_TIMEOUT = 1800
 STATES = ("off",) + BITS + ("dummy",)
 CODE_OF = {"off": 0, "dummy": 0} | {bit: 1 << (7 - index) for index, bit in enumerate(BITS)}
 
-# Threshold search: trial code 128 from each clamp, one bit time at 100 kHz after the trial edge
-THRESHOLD_CODE = 128
-PREVIOUS = {"up": 0, "down": 255}
+# Threshold search: from the previous trial to the trial code, one bit time at 100 kHz after the
+# trial edge. Code 128 decides bit 7 from the upper clamp; codes 131 and 129 decide bit 0 from the
+# upper and the lower clamp, both after trial 130.
+THRESHOLD_CODES = (128, 131, 129)
 SEARCH_SPAN = 200e-9
 SEARCH_STEPS = 5
 EDGE = 0.5e-6
@@ -26,6 +27,18 @@ BIT_TIME = 10e-6
 
 # Upper clamp: sum above balance with 1 LSB in excess; lower clamp: code 128 with no input
 CLAMP_EXCESS = IDEAL_LSB
+LOWER_CLAMP_CODE = 128
+
+# Node noise at the last decisions of codes 128 and 249, for the fit of the reference unit's share
+NOISE_CODES = (128, 249)
+
+# The noise band ends at 1/(2 t_flip), as in the noise bench (295, 196 and 395 kHz). t_flip is the
+# longest flip of comparator_resolution (resolve.flip_us) from signoff sim of the resolve bench at
+# each corner without mismatch, on the tree of commit cbf9058.
+FLIP_TIME = {"tt": 1.693e-6, "ss_cold": 2.549e-6, "ff_hot": 1.267e-6}
+NOISE_BAND = {corner: 1 / (2 * flip) for corner, flip in FLIP_TIME.items()}
+NOISE_LOW = 100
+
 # While sum is held, an input keeps the isolation cell's loop out of the rails, which would
 # cost every operating point a gmin stepping; it flows into the holding source, not the array.
 HELD_INPUT = 10e-6
@@ -104,7 +117,7 @@ def balance_lines():
     lines += set_state(0, 0) + ["op", "let balance_v = v(sum)", "print balance_v",
                                 "set balance = \"$&balance_v\"", "destroy all"]
     lines += set_state(0, 0, input_current=CLAMP_EXCESS) + ["op", "let upper_clamp_v = v(sum)"] + read_op(["upper_clamp_v"])
-    lines += set_state(THRESHOLD_CODE, THRESHOLD_CODE) + ["op", "let lower_clamp_v = v(sum)"] + read_op(["lower_clamp_v"])
+    lines += set_state(LOWER_CLAMP_CODE, LOWER_CLAMP_CODE) + ["op", "let lower_clamp_v = v(sum)"] + read_op(["lower_clamp_v"])
     return lines
 
 
@@ -123,22 +136,21 @@ def branch_lines(balance, upper, lower, codes=()):
     return lines
 
 
-def threshold_lines(trial_current, clamp):
-    """Bisection on the input about the trial current, starting from one clamp, within a bit time.
+def threshold_lines(name, previous, trial, trial_current, clamp):
+    """Bisection on the input about the trial current, from the previous trial to this one, within a bit time.
 
-    cmp high at the end of the bit means the input counts as above the transition. The search must
-    see both verdicts, or the threshold lies in the span's outer steps or beyond and is undecided.
-    The decision voltage is that of sum where cmp last crossed mid-supply, in the run nearest the
-    threshold that flipped.
+    The previous trial leaves sum at the clamp that the decision starts from. cmp high at the end of
+    the bit means the input counts as above the transition. The search must see both verdicts, or
+    the threshold lies in the span's outer steps or beyond and is undecided. The decision voltage is
+    that of sum where cmp last crossed mid-supply, in the run nearest the threshold that flipped.
     """
-    previous = PREVIOUS[clamp]
     stop = EDGE + BIT_TIME
     flipped = "not above" if clamp == "up" else "above"
-    lines = [f"* threshold from the {'upper' if clamp == 'up' else 'lower'} clamp",
+    lines = [f"* threshold {name}: trial {previous} to {trial}",
              f"set low = \"{-SEARCH_SPAN:g}\"", f"set high = \"{SEARCH_SPAN:g}\"",
              "set decision = \"none\"", "set seen_above = 0", "set seen_below = 0"]
 
-    def trial(offset):
+    def attempt(offset):
         # alterparam hands over six digits, so the input goes as its whole nanoamperes and the rest
         return [
             f"let offset = {offset}",
@@ -148,7 +160,7 @@ def threshold_lines(trial_current, clamp):
             "alterparam input = $&input_base",
             "alterparam input_fine = $&input_rest",
             f"alterparam previous = {previous}",
-            f"alterparam trial = {THRESHOLD_CODE}",
+            f"alterparam trial = {trial}",
             "alterparam dummy = 0",
             "alterparam hold = 1e15",
             "reset",
@@ -162,7 +174,7 @@ def threshold_lines(trial_current, clamp):
         ]
 
     for _ in range(SEARCH_STEPS):
-        lines += trial("($low + $high) / 2") + [
+        lines += attempt("($low + $high) / 2") + [
             "let middle = ($low + $high) / 2",
             "if above",
             "  set high = \"$&middle\"",
@@ -173,24 +185,30 @@ def threshold_lines(trial_current, clamp):
             "end",
             "destroy all",
         ]
-    lines += [f"let {clamp}_threshold_a = ($low + $high) / 2", f"print {clamp}_threshold_a",
-              f"let {clamp}_step_a = $high - $low", f"print {clamp}_step_a",
-              f"echo \"{clamp}_decision_v = $decision\"",
-              f"echo \"{clamp}_seen_above = $seen_above\"", f"echo \"{clamp}_seen_below = $seen_below\""]
+    lines += [f"let {name}_threshold_a = ($low + $high) / 2", f"print {name}_threshold_a",
+              f"let {name}_step_a = $high - $low", f"print {name}_step_a",
+              f"echo \"{name}_decision_v = $decision\"",
+              f"echo \"{name}_seen_above = $seen_above\"", f"echo \"{name}_seen_below = $seen_below\""]
     return lines
 
 
-def noise_lines(trial_current):
-    # code 128 with 0.39 uA in excess, as at the last decision of a mid-code input; read at x,
-    # where the decision is taken
-    return ["* node noise"] + set_state(THRESHOLD_CODE, THRESHOLD_CODE, input_current=trial_current + 0.5 * IDEAL_LSB) + [
+def noise_lines(code, trial_current, band):
+    # the trial code with 0.39 uA in excess, as at the last decision of a mid-code input; read at
+    # x, where the decision is taken
+    return [f"* node noise at code {code}"] + set_state(code, code, input_current=trial_current + 0.5 * IDEAL_LSB) + [
         "op",
-        "noise v(x) itest dec 20 100 167k 1",
+        f"noise v(x) itest dec 20 {NOISE_LOW} {band:g} 1",
         "setplot noise2",
-        "let noise_rms_a = inoise_total",
-        "print noise_rms_a",
+        f"let noise{code}_a = inoise_total",
+        f"print noise{code}_a",
         "destroy all",
     ]
+
+
+def noise_band(corner):
+    if corner not in NOISE_BAND:
+        raise SimulationError(f"no noise band for corner {corner}")
+    return NOISE_BAND[corner]
 
 
 def run(deck, folder, name):
@@ -242,12 +260,23 @@ def deck(header, netlist, lines):
     return circuit(header, netlist) + "\n.control\nset num_threads=1\nset numdgt=12\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def simulate(folder, header, netlist, agree_codes=(), thresholds=True, noise=True):
+def code_current(currents, code):
+    """Array current of a code at the balance voltage, from the single-branch runs."""
+    off = currents["off"]["balance"]
+    return off + sum(currents[bit]["balance"] - off for bit in bits_of(code))
+
+
+def case_name(code):
+    clamp, bit = threshold_case(code)
+    return f"{clamp}{bit}"
+
+
+def simulate(folder, header, netlist, agree_codes=(), thresholds=True, band=None):
     """Runs of the same circuit and draw: clamps first, then branches, then thresholds and noise.
 
     The later runs need the balance and clamp voltages of the first. Every run parses the same
     netlist with the same seed, so every device draws the same mismatch in each, and each run must
-    find the first one's balance voltage again.
+    find the first one's balance voltage again. band None leaves out the noise.
     """
     first = run(deck(header, netlist, balance_lines()), folder, "clamps")
     balance = value(first, "balance_v")
@@ -265,26 +294,39 @@ def simulate(folder, header, netlist, agree_codes=(), thresholds=True, noise=Tru
                 for state in STATES}
     figures = {"balance_v": balance, "upper_clamp_v": upper, "lower_clamp_v": lower, "currents": currents,
                "codes": {code: value(second, f"code{code}_a") for code in agree_codes}}
+    if not thresholds and band is None:
+        return figures
 
-    if thresholds or noise:
-        trial_current = currents["b7"]["balance"]
-        extra = []
-        if thresholds:
-            extra += threshold_lines(trial_current, "up") + threshold_lines(trial_current, "down")
-        if noise:
-            extra += noise_lines(trial_current)
-        third = run(deck(header, netlist, balance_lines() + extra), folder, "decisions")
-        if abs(value(third, "balance_v") - balance) > 1e-6:
-            raise SimulationError("the decision run found another balance voltage, so its draw differs")
-        if thresholds:
-            for clamp in ("up", "down"):
-                if value(third, f"{clamp}_seen_above") != 1 or value(third, f"{clamp}_seen_below") != 1:
-                    raise SimulationError(f"threshold from the {clamp} clamp is undecided within +-{SEARCH_SPAN * 1e9:g} nA")
-                figures[f"threshold_{clamp}"] = trial_current + value(third, f"{clamp}_threshold_a")
-                figures[f"threshold_{clamp}_step"] = value(third, f"{clamp}_step_a")
-                figures[f"decision_{clamp}_v"] = value(third, f"{clamp}_decision_v")
-        if noise:
-            figures["noise_rms"] = value(third, "noise_rms_a")
+    extra = []
+    if thresholds:
+        for code in THRESHOLD_CODES:
+            extra += threshold_lines(case_name(code), previous_trial(code), code, code_current(currents, code),
+                                     threshold_case(code)[0])
+    if band is not None:
+        for code in NOISE_CODES:
+            extra += noise_lines(code, code_current(currents, code), band)
+    third = run(deck(header, netlist, balance_lines() + extra), folder, "decisions")
+    if abs(value(third, "balance_v") - balance) > 1e-6:
+        raise SimulationError("the decision run found another balance voltage, so its draw differs")
+
+    if thresholds:
+        figures["thresholds"] = {}
+        for code in THRESHOLD_CODES:
+            name = case_name(code)
+            if value(third, f"{name}_seen_above") != 1 or value(third, f"{name}_seen_below") != 1:
+                raise SimulationError(f"threshold {name} (trial {previous_trial(code)} to {code}) is undecided "
+                                      f"within +-{SEARCH_SPAN * 1e9:g} nA")
+            figures["thresholds"][name] = {
+                "code": code,
+                "previous": previous_trial(code),
+                "input_a": code_current(currents, code) + value(third, f"{name}_threshold_a"),
+                "step_a": value(third, f"{name}_step_a"),
+                "decision_v": value(third, f"{name}_decision_v"),
+            }
+    if band is not None:
+        figures["noise_band_hz"] = band
+        figures["noise"] = {str(code): {"current_a": code_current(currents, code),
+                                        "rms_a": value(third, f"noise{code}_a")} for code in NOISE_CODES}
     return figures
 
 
@@ -299,6 +341,41 @@ def blocks_from(figures):
         slope[bit] = ((currents[bit]["upper"] - currents["off"]["upper"])
                       - (currents[bit]["lower"] - currents["off"]["lower"])) / swing
     return weight, slope, i_off
+
+
+def noise_split(noise):
+    """Node noise as a fixed part and a part proportional to the trial current, from two codes.
+
+    noise^2 = a + b I^2 through both points; the second part is the reference unit's, which vbn
+    carries to every branch that is on.
+    """
+    (current_1, rms_1), (current_2, rms_2) = sorted((case["current_a"], case["rms_a"]) for case in noise.values())
+    if not current_2 > current_1 > 0 or not rms_1 > 0 or not rms_2 > 0:
+        raise SimulationError(f"node noise {rms_1:.3e} A at {current_1:.3e} A and {rms_2:.3e} A at {current_2:.3e} A "
+                              "cannot be split")
+
+    # A split that would need a negative part is taken at its upper end: all of the noise fixed when
+    # it falls with the current, all of it growing with the current when it grows faster than that.
+    gain_squared = (rms_2 ** 2 - rms_1 ** 2) / (current_2 ** 2 - current_1 ** 2)
+    if gain_squared <= 0:
+        return rms_1, 0.0
+    fixed_squared = rms_1 ** 2 - gain_squared * current_1 ** 2
+    if fixed_squared <= 0:
+        return 0.0, rms_2 / current_2
+    return math.sqrt(fixed_squared), math.sqrt(gain_squared)
+
+
+def parameters_from(figures):
+    """The model's parameters, each threshold taken relative to its code's current at its decision voltage."""
+    weight, slope, i_off = blocks_from(figures)
+    parameters = Blocks(i_off=i_off, weight=weight, slope=slope, theta={}, dv={})
+    for case in figures["thresholds"].values():
+        key = threshold_case(case["code"])
+        parameters.dv[key] = case["decision_v"] - figures["balance_v"]
+        parameters.theta[key] = case["input_a"] - trial_current(parameters, case["code"], parameters.dv[key])
+    if "noise" in figures:
+        parameters.noise_fixed, parameters.noise_gain = noise_split(figures["noise"])
+    return parameters
 
 
 def environment():

@@ -10,19 +10,6 @@ from . import blocks, transfer
 from .branches import BITS, TableError, check_netlist
 
 
-def model(figures):
-    """The model's parameters, with each threshold taken relative to code 128 at its decision voltage."""
-    weight, slope, i_off = blocks.blocks_from(figures)
-    balance = figures["balance_v"]
-    dv = {clamp: figures[f"decision_{clamp}_v"] - balance for clamp in ("up", "down")}
-    parameters = transfer.Blocks(i_off=i_off, weight=weight, slope=slope, dv_up=dv["up"], dv_down=dv["down"],
-                                 theta_up=0.0, theta_down=0.0, noise_rms=figures["noise_rms"])
-    code = blocks.THRESHOLD_CODE
-    parameters.theta_up = figures["threshold_up"] - transfer.trial_current(parameters, code, dv["up"])
-    parameters.theta_down = figures["threshold_down"] - transfer.trial_current(parameters, code, dv["down"])
-    return parameters
-
-
 def noise_draws(corner, sample):
     generator = numpy.random.default_rng([zlib.crc32(corner.encode()), sample])
     return list(generator.standard_normal(transfer.CODES - 1))
@@ -32,8 +19,8 @@ def main():
     try:
         check_netlist()
         run = blocks.environment()
-        figures = blocks.simulate(run["folder"], run["header"], run["netlist"])
-        parameters = model(figures)
+        figures = blocks.simulate(run["folder"], run["header"], run["netlist"], band=blocks.noise_band(run["corner"]))
+        parameters = blocks.parameters_from(figures)
         values = transfer.transitions(parameters, noise_draws(run["corner"], run["sample"]))
         measures = transfer.measure(values)
     except (blocks.SimulationError, transfer.TransferError, TableError) as error:
@@ -41,6 +28,8 @@ def main():
         return 1
 
     lsb = transfer.IDEAL_LSB
+    noise_top = transfer.noise_rms(parameters, transfer.trial_current(parameters, transfer.CODES - 1))
+    theta = {f"{clamp}{bit}": parameters.theta[clamp, bit] for clamp, bit in parameters.theta}
     record = {
         "corner": run["corner"],
         "sample": run["sample"],
@@ -52,16 +41,16 @@ def main():
         "missing": measures.missing,
         "gain_error_pct": measures.gain_error_pct,
         "offset_lsb": measures.offset_lsb,
-        "noise_3sigma_lsb": 3 * parameters.noise_rms / lsb,
+        "noise_3sigma_lsb": 3 * noise_top / lsb,
         "blocks": {
             "i_off_na": parameters.i_off * 1e9,
             "weight_na": {bit: parameters.weight[bit] * 1e9 for bit in BITS},
             "slope_na_per_v": {bit: parameters.slope[bit] * 1e9 for bit in BITS},
-            "theta_up_na": parameters.theta_up * 1e9,
-            "theta_down_na": parameters.theta_down * 1e9,
-            "dv_up_mv": parameters.dv_up * 1e3,
-            "dv_down_mv": parameters.dv_down * 1e3,
-            "noise_rms_na": parameters.noise_rms * 1e9,
+            "theta_na": {name: value * 1e9 for name, value in theta.items()},
+            "dv_mv": {f"{clamp}{bit}": value * 1e3 for (clamp, bit), value in parameters.dv.items()},
+            "noise_fixed_na": parameters.noise_fixed * 1e9,
+            "noise_gain_na_per_ua": parameters.noise_gain * 1e3,
+            "noise_band_hz": figures["noise_band_hz"],
         },
         "figures": {key: value for key, value in figures.items() if key != "codes"},
     }
@@ -74,11 +63,14 @@ def main():
     print(f"missing_codes = {len(measures.missing)}")
     print(f"gain_error_pct = {measures.gain_error_pct:.4f}")
     print(f"offset_lsb = {measures.offset_lsb:.4f}")
-    print(f"theta_up_na = {parameters.theta_up * 1e9:.2f}")
-    print(f"theta_down_na = {parameters.theta_down * 1e9:.2f}")
-    print(f"noise_3sigma_lsb = {3 * parameters.noise_rms / lsb:.4f}")
+    for name, value in theta.items():
+        print(f"theta_{name}_na = {value * 1e9:.2f}")
+    for code, case in figures["noise"].items():
+        print(f"noise_{code}_na = {case['rms_a'] * 1e9:.3f}")
+    print(f"noise_3sigma_lsb = {3 * noise_top / lsb:.4f}")
     print(f"T(255) {values[-1] * 1e6:.3f} uA, T(1) {values[0] * 1e9:.1f} nA; missing {measures.missing or 'none'}; "
-          "the noise entry is an estimate from .noise, drawn with a fixed seed")
+          f"the noise entries are estimates from .noise to {figures['noise_band_hz'] / 1e3:g} kHz, "
+          "drawn with a fixed seed; noise_3sigma_lsb is taken at code 255")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 The trial current of code k is I(k) = i_off + sum over the set bits b of (w[b] + s[b] dv), and the
 input at which the output steps from code k - 1 to k is T(k) = I(k) + theta, with dv and theta of
-the clamp that the last decision for k starts from.
+the last decision for k: the clamp that it starts from and the bit that it decides.
 """
 
 import math
@@ -20,21 +20,38 @@ class TransferError(Exception):
     pass
 
 
+# Thresholds are measured for a last decision on bit 0 from either clamp and on bit 7, which only
+# the upper clamp reaches. Bits 1 to 6 take bit 0's threshold of their clamp. Searched one by one to
+# 3.1 nA at the three corners without mismatch, their own thresholds lay within 9.4 nA of it, and
+# bit 0's at codes 13, 127, 249 and 255 within 12.5 nA, while a bisection for each bit would more
+# than double the linearity bench's time.
+
+
 @dataclass
 class Blocks:
-    """Figures of one corner and sample, in amperes, volts and amperes per volt."""
+    """Figures of one corner and sample, in amperes, volts and amperes per volt.
+
+    theta and dv are keyed by (clamp, bit) of the decisions that were measured. The node noise is
+    sqrt(noise_fixed ** 2 + (noise_gain * I) ** 2) at trial current I, since the reference unit's
+    noise reaches every branch that is on through vbn.
+    """
     i_off: float
     weight: dict
     slope: dict
-    dv_up: float
-    dv_down: float
-    theta_up: float
-    theta_down: float
-    noise_rms: float
+    theta: dict
+    dv: dict
+    noise_fixed: float = 0.0
+    noise_gain: float = 0.0
 
 
 def bits_of(code):
     return [bit for index, bit in enumerate(BITS) if code & (1 << (7 - index))]
+
+
+def lowest_bit(code):
+    if not 1 <= code < CODES:
+        raise TransferError(f"code {code} has no transition")
+    return (code & -code).bit_length() - 1
 
 
 def start_clamp(code):
@@ -43,30 +60,48 @@ def start_clamp(code):
     The trial before it set the next higher bit, which was kept (sum above, upper clamp) when the
     code has it, else cleared (lower clamp). The MSB's trial follows clock 0, every branch off.
     """
-    if not 1 <= code < CODES:
-        raise TransferError(f"code {code} has no transition")
-    lowest = (code & -code).bit_length() - 1
+    lowest = lowest_bit(code)
     if lowest == 7:
         return "up"
     return "up" if code & (1 << (lowest + 1)) else "down"
+
+
+def previous_trial(code):
+    """Trial code just before the last decision for code."""
+    lowest = lowest_bit(code)
+    if lowest == 7:
+        return 0
+    return code - (1 << lowest) if start_clamp(code) == "up" else code + (1 << lowest)
+
+
+def threshold_case(code):
+    """(clamp, bit) of the measured threshold that serves the last decision for code."""
+    return start_clamp(code), 7 if lowest_bit(code) == 7 else 0
 
 
 def trial_current(blocks, code, dv=0.0):
     return blocks.i_off + sum(blocks.weight[bit] + blocks.slope[bit] * dv for bit in bits_of(code))
 
 
+def noise_rms(blocks, current):
+    return math.hypot(blocks.noise_fixed, blocks.noise_gain * current)
+
+
+def transition(blocks, code, draw=0.0):
+    """T(code) in amperes, with a noise draw in units of the node noise at that trial current."""
+    case = threshold_case(code)
+    if case not in blocks.theta or case not in blocks.dv:
+        raise TransferError(f"no threshold measured for the {case[0]} clamp and bit {case[1]}, which code {code} needs")
+    value = trial_current(blocks, code, blocks.dv[case]) + blocks.theta[case]
+    if draw:
+        value += draw * noise_rms(blocks, trial_current(blocks, code))
+    return value
+
+
 def transitions(blocks, noise_draws=None):
-    """T(1) to T(255) in amperes, each with its own noise draw (in units of noise_rms) if given."""
-    values = []
-    for code in range(1, CODES):
-        clamp = start_clamp(code)
-        dv = blocks.dv_up if clamp == "up" else blocks.dv_down
-        theta = blocks.theta_up if clamp == "up" else blocks.theta_down
-        value = trial_current(blocks, code, dv) + theta
-        if noise_draws is not None:
-            value += blocks.noise_rms * noise_draws[code - 1]
-        values.append(value)
-    return values
+    """T(1) to T(255) in amperes, each with its own noise draw (in units of the node noise) if given."""
+    return [transition(blocks, code, 0.0 if noise_draws is None else noise_draws[code - 1])
+            for code in range(1, CODES)]
 
 
 def ordered(records):

@@ -141,14 +141,51 @@ def test_start_clamp(code, clamp):
     assert transfer.start_clamp(code) == clamp
 
 
-def test_transitions_from_blocks():
+@pytest.mark.parametrize("code, previous, case", [
+    (128, 0, ("up", 7)), (13, 14, ("down", 0)), (127, 126, ("up", 0)), (64, 128, ("down", 0)), (192, 128, ("up", 0)),
+    (249, 250, ("down", 0)), (1, 2, ("down", 0)), (255, 254, ("up", 0)), (160, 192, ("down", 0))])
+def test_last_decision(code, previous, case):
+    assert transfer.previous_trial(code) == previous
+    assert transfer.threshold_case(code) == case
+
+
+@pytest.mark.parametrize("code", [0, 256, -1])
+def test_code_without_transition_fails(code):
+    with pytest.raises(transfer.TransferError):
+        transfer.previous_trial(code)
+
+
+def known_blocks():
     weight = {bit: LSB * 2 ** (7 - index) for index, bit in enumerate(BITS)}
     slope = {bit: 1e-9 for bit in BITS}
-    blocks = transfer.Blocks(i_off=2e-9, weight=weight, slope=slope, dv_up=0.01, dv_down=-0.02,
-                             theta_up=-30e-9, theta_down=40e-9, noise_rms=5e-9)
+    return transfer.Blocks(i_off=2e-9, weight=weight, slope=slope,
+                           theta={("up", 7): -10e-9, ("up", 0): -30e-9, ("down", 0): 40e-9},
+                           dv={("up", 7): 0.03, ("up", 0): 0.01, ("down", 0): -0.02},
+                           noise_fixed=3e-9, noise_gain=4e-9 / 100e-6)
+
+
+def test_transitions_from_blocks():
+    blocks = known_blocks()
     values = transfer.transitions(blocks)
-    assert values[128 - 1] == pytest.approx(2e-9 + 128 * LSB + 1e-11 - 30e-9, abs=1e-15)
+    assert values[128 - 1] == pytest.approx(2e-9 + 128 * LSB + 3e-11 - 10e-9, abs=1e-15)
     assert values[64 - 1] == pytest.approx(2e-9 + 64 * LSB - 2e-11 + 40e-9, abs=1e-15)
     assert values[3 - 1] == pytest.approx(2e-9 + 3 * LSB + 2e-11 - 30e-9, abs=1e-15)
+    assert values[192 - 1] == pytest.approx(2e-9 + 192 * LSB + 2e-11 - 30e-9, abs=1e-15)
+
+
+def test_noise_grows_with_the_trial_current():
+    blocks = known_blocks()
+    assert transfer.noise_rms(blocks, 0) == pytest.approx(3e-9, abs=1e-18)
+    assert transfer.noise_rms(blocks, 100e-6) == pytest.approx(5e-9, abs=1e-18)
     drawn = transfer.transitions(blocks, [1.0] * 255)
-    assert drawn[10] - values[10] == pytest.approx(5e-9, abs=1e-15)
+    values = transfer.transitions(blocks)
+    current = transfer.trial_current(blocks, 11)
+    assert drawn[10] - values[10] == pytest.approx(math.hypot(3e-9, 4e-9 * current / 100e-6), abs=1e-15)
+
+
+def test_missing_threshold_fails():
+    blocks = known_blocks()
+    del blocks.theta["down", 0]
+    assert transfer.transition(blocks, 128) == pytest.approx(2e-9 + 128 * LSB + 3e-11 - 10e-9, abs=1e-15)
+    with pytest.raises(transfer.TransferError):
+        transfer.transition(blocks, 13)
