@@ -22,6 +22,11 @@ CODE_OF = {"off": 0, "dummy": 0} | {bit: 1 << (7 - index) for index, bit in enum
 THRESHOLD_CODES = (128, 131, 129)
 SEARCH_SPAN = 200e-9
 SEARCH_STEPS = 5
+
+# A threshold outside the first span (a comparator or isolation offset of more than a quarter LSB)
+# is searched once more over a span 32 times wider, with five more steps for the same resolution.
+WIDE_SPAN = 32 * SEARCH_SPAN
+WIDE_STEPS = SEARCH_STEPS + 5
 EDGE = 0.5e-6
 BIT_TIME = 10e-6
 
@@ -136,18 +141,20 @@ def branch_lines(balance, upper, lower, codes=()):
     return lines
 
 
-def threshold_lines(name, previous, trial, trial_current, clamp):
+def threshold_lines(name, previous, trial, trial_current, clamp, span=SEARCH_SPAN, steps=SEARCH_STEPS):
     """Bisection on the input about the trial current, from the previous trial to this one, within a bit time.
 
     The previous trial leaves sum at the clamp that the decision starts from. cmp high at the end of
-    the bit means the input counts as above the transition. The search must see both verdicts, or
+    the bit means the input counts as above the transition. Far from the threshold (a large offset)
+    the previous trial may leave sum at the other clamp; such a run still gives its verdict, but no
+    decision voltage. The search must see both verdicts, or
     the threshold lies in the span's outer steps or beyond and is undecided. The decision voltage is
     that of sum where cmp last crossed mid-supply, in the run nearest the threshold that flipped.
     """
     stop = EDGE + BIT_TIME
     flipped = "not above" if clamp == "up" else "above"
     lines = [f"* threshold {name}: trial {previous} to {trial}",
-             f"set low = \"{-SEARCH_SPAN:g}\"", f"set high = \"{SEARCH_SPAN:g}\"",
+             f"set low = \"{-span:g}\"", f"set high = \"{span:g}\"",
              "set decision = \"none\"", "set seen_above = 0", "set seen_below = 0"]
 
     def attempt(offset):
@@ -167,13 +174,14 @@ def threshold_lines(name, previous, trial, trial_current, clamp):
             f"tran 5n {stop:g} 0 50n",
             "let half = 0.5 * v(vdd)[0]",
             "let above = v(cmp)[length(v(cmp)) - 1] gt half",
-            f"if {flipped}",
+            f"let started = v(cmp)[0] {'gt' if clamp == 'up' else 'lt'} half",
+            f"if {flipped} and started",
             "  meas tran crossing_v find v(sum) when v(cmp) = half cross = last",
             "  set decision = \"$&crossing_v\"",
             "end",
         ]
 
-    for _ in range(SEARCH_STEPS):
+    for _ in range(steps):
         lines += attempt("($low + $high) / 2") + [
             "let middle = ($low + $high) / 2",
             "if above",
@@ -310,24 +318,41 @@ def simulate(folder, header, netlist, agree_codes=(), thresholds=True, band=None
         raise SimulationError("the decision run found another balance voltage, so its draw differs")
 
     if thresholds:
+        decided = {code: third for code in THRESHOLD_CODES if seen_both(third, case_name(code))}
+        wide = [code for code in THRESHOLD_CODES if code not in decided]
+        if wide:
+            lines = []
+            for code in wide:
+                lines += threshold_lines(case_name(code), previous_trial(code), code, code_current(currents, code),
+                                         threshold_case(code)[0], WIDE_SPAN, WIDE_STEPS)
+            fourth = run(deck(header, netlist, balance_lines() + lines), folder, "decisions_wide")
+            if abs(value(fourth, "balance_v") - balance) > 1e-6:
+                raise SimulationError("the wide decision run found another balance voltage, so its draw differs")
+            for code in wide:
+                if not seen_both(fourth, case_name(code)):
+                    raise SimulationError(f"threshold {case_name(code)} (trial {previous_trial(code)} to {code}) is "
+                                          f"undecided within +-{WIDE_SPAN * 1e9:g} nA")
+                decided[code] = fourth
         figures["thresholds"] = {}
         for code in THRESHOLD_CODES:
-            name = case_name(code)
-            if value(third, f"{name}_seen_above") != 1 or value(third, f"{name}_seen_below") != 1:
-                raise SimulationError(f"threshold {name} (trial {previous_trial(code)} to {code}) is undecided "
-                                      f"within +-{SEARCH_SPAN * 1e9:g} nA")
+            name, text = case_name(code), decided[code]
             figures["thresholds"][name] = {
                 "code": code,
                 "previous": previous_trial(code),
-                "input_a": code_current(currents, code) + value(third, f"{name}_threshold_a"),
-                "step_a": value(third, f"{name}_step_a"),
-                "decision_v": value(third, f"{name}_decision_v"),
+                "input_a": code_current(currents, code) + value(text, f"{name}_threshold_a"),
+                "step_a": value(text, f"{name}_step_a"),
+                "decision_v": value(text, f"{name}_decision_v"),
             }
     if band is not None:
         figures["noise_band_hz"] = band
         figures["noise"] = {str(code): {"current_a": code_current(currents, code),
                                         "rms_a": value(third, f"noise{code}_a")} for code in NOISE_CODES}
     return figures
+
+
+def seen_both(text, name):
+    """The search saw the input both above and below its transition."""
+    return value(text, f"{name}_seen_above") == 1 and value(text, f"{name}_seen_below") == 1
 
 
 def blocks_from(figures):
