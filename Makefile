@@ -27,7 +27,8 @@ build/xschem/dac_schematic.spice: build/xschem/dac.spice
 include rtl/sar.mk
 
 # dac layout: Magic draws it and writes the GDS in the same run, since the generated device cells
-# live in memory only. Magic can exit 0 after a script error, so the GDS itself is checked.
+# live in memory only. Magic can exit 0 after a script error, or after leaving out contacts it
+# could not fit, so the GDS and the log are checked.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
@@ -38,6 +39,8 @@ build/layout/dac.gds: layout/dac.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/layout/dac.log 2>&1 || { tail -20 build/layout/dac.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/dac.log; echo "layout: Magic wrote no GDS"; exit 1; }
+	@! grep -q 'problems occurred' build/layout/dac.log || { grep -B5 'problems occurred' build/layout/dac.log; \
+	  rm -f $@; echo "layout: Magic reported problems (a via it could not draw is left out of the GDS)"; exit 1; }
 
 layout-png: doc/dac_layout.png
 
@@ -102,3 +105,4 @@ crossings-table:
 
 # Datasheet plots and tables
 include doc/doc.mk
+include rc/rc.mk

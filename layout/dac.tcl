@@ -34,6 +34,10 @@ set stack_routes {
     3 {3 0.0}  {3 3.0}   2  0
 }
 
+# Stacks whose halves are joined by a wide run in metal 4 and metal 3 instead of a thin track
+# Bit 3 has only two elements, so a thin join (about 50 Ohm) would cost it about 11 nA.
+set wide_joins {3}
+
 # Element widths
 array set width {7 15 6 15 5 15 4 15 R 15 3 15 2 15.56 1 15.9 0 16.07 d 16.07 - 15}
 
@@ -88,6 +92,13 @@ proc via2 {x y} { via via2 metal2 metal3 0.3 0.15 $x $y }
 proc via3 {x y} { via via3 metal3 metal4 0.35 0.17 $x $y }
 proc via4 {x y} { via via4 metal4 metal5 0.85 0.6 $x $y }
 
+# Vias of several cuts, one tile from x0 to x1 on a pad that overhangs it by pad
+proc via_row {cut lower upper pad x0 x1 y0 y1} {
+    rect $lower [expr {$x0 - $pad}] [expr {$y0 - $pad}] [expr {$x1 + $pad}] [expr {$y1 + $pad}]
+    rect $upper [expr {$x0 - $pad}] [expr {$y0 - $pad}] [expr {$x1 + $pad}] [expr {$y1 + $pad}]
+    rect $cut $x0 $y0 $x1 $y1
+}
+
 proc wire_x {layer x0 x1 y half} {
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
     rect $layer [expr {$x0 - $half}] [expr {$y - $half}] [expr {$x1 + $half}] [expr {$y + $half}]
@@ -96,6 +107,13 @@ proc wire_x {layer x0 x1 y half} {
 proc wire_y {layer x y0 y1 half} {
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
     rect $layer [expr {$x - $half}] [expr {$y0 - $half}] [expr {$x + $half}] [expr {$y1 + $half}]
+}
+
+# Vertical metal-3 run, kept in a list so the vss vias can keep clear of it
+proc metal3_run {x y0 y1 half} {
+    wire_y metal3 $x $y0 $y1 $half
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    lappend ::metal3_runs [list [expr {$x - $half}] [expr {$x + $half}] $y0 $y1]
 }
 
 proc label_port {name layer x y} {
@@ -219,6 +237,31 @@ proc tap_strip {x0 x1 y} {
     }
 }
 
+# Vias of several cuts from a tap strip up to metal 4, 2 um long, wherever metal 3 is free
+proc strip_vias {y x0 x1} {
+    set length 2.0
+    set x $x0
+    for {set step 0} {$step < 1000 && $x + $length <= $x1} {incr step} {
+        if {[metal3_free $x [expr {$x + $length}] $y]} {
+            via_row via1 metal1 metal2 0.15 [expr {$x + 0.15}] [expr {$x + $length - 0.15}] [expr {$y - 0.15}] [expr {$y + 0.15}]
+            via_row via2 metal2 metal3 0.15 [expr {$x + 0.15}] [expr {$x + $length - 0.15}] [expr {$y - 0.15}] [expr {$y + 0.15}]
+            via_row via3 metal3 metal4 0.18 [expr {$x + 0.18}] [expr {$x + $length - 0.18}] [expr {$y - 0.12}] [expr {$y + 0.22}]
+            set x [expr {$x + $length + 1.5}]
+        } else {
+            set x [expr {$x + 0.5}]
+        }
+    }
+}
+
+# Whether a metal-3 pad from x0 to x1 at height y keeps 0.4 um from every metal-3 run
+proc metal3_free {x0 x1 y} {
+    foreach run $::metal3_runs {
+        lassign $run left right bottom top
+        if {$bottom - 0.8 < $y && $top + 0.8 > $y && $left - 0.4 < $x1 && $right + 0.4 > $x0} { return 0 }
+    }
+    return 1
+}
+
 # n-well strip with its tap, the well on one supply
 proc well_strip {x0 x1 y0 y1 tap} {
     rect nwell $x0 $y0 $x1 $y1
@@ -254,7 +297,7 @@ proc cascode {bit xc fingers finger_w} {
     wire_x metal2 [lindex $sources 0] [lindex $sources end] $source_bar 0.3
     wire_x metal2 [lindex $sources 0] $riser $source_bar 0.3
     via2 $riser $source_bar
-    wire_y metal3 $riser $source_bar $bus_y($bit) 0.2
+    metal3_run $riser $source_bar $bus_y($bit) 0.2
     via3 $riser $bus_y($bit)
     lappend bus_span($bit) $riser
     set stack [expr {$xc - 7.0}]
@@ -343,12 +386,35 @@ proc driver {xc gate_top enable} {
 }
 
 
+# Wide join of two stack halves: a 2.8 um metal-3 riser that takes the upper pad in its edge,
+# then 3 um of metal 4 along the lower row to the lower pad, with vias of several cuts at each end
+proc wide_join {x0 y0 x1 y1} {
+    set riser [expr {$x0 + 0.45 - 1.4}]
+    stack_pad $x0 $y0 0
+    metal3_run $riser [expr {$y0 + 0.6}] [expr {$y1 - 1.5}] 1.4
+    via_row via3 metal3 metal4 0.2 [expr {$riser - 1.2}] [expr {$riser + 1.2}] [expr {$y1 - 1.3}] [expr {$y1 + 1.3}]
+    wire_x metal4 $riser $x1 $y1 1.5
+    stack_pad $x1 $y1 1
+}
+
+# Pad of several cuts on a drain or source pad, up to metal 3, and to metal 4 where asked
+proc stack_pad {x y to_metal4} {
+    rect metal1 [expr {$x - 0.315}] [expr {$y - 1.2}] [expr {$x + 0.3}] [expr {$y + 1.2}]
+    via_row via1 metal1 metal2 0.15 [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$y - 1.05}] [expr {$y + 1.05}]
+    via_row via2 metal2 metal3 0.3 [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$y - 1.05}] [expr {$y + 1.05}]
+    if {$to_metal4} {
+        via_row via3 metal3 metal4 0.28 [expr {$x - 0.17}] [expr {$x + 0.17}] [expr {$y - 1.0}] [expr {$y + 1.0}]
+    }
+}
+
+
 # Top cell
 
 cellname create dac
 load dac
 set dummies 0
 set tracks {}
+set metal3_runs {}
 set left [expr {[col_x $first_col] - 7.4}]
 set right [expr {[col_x $last_col] + 7.4}]
 
@@ -410,7 +476,7 @@ for {set index 0} {$index < $grid_rows} {incr index} {
         lassign [drain_pad $top $row 0.0] x y
         wire_x metal2 $x $track $y 0.2
         via2 $track $y
-        wire_y metal3 $track $track_foot $bus_y($bit) 0.2
+        metal3_run $track $track_foot $bus_y($bit) 0.2
         via3 $track $bus_y($bit)
         lappend bus_span($bit) $track
         lappend tracks $track
@@ -452,7 +518,7 @@ foreach {bit top_route join_route upper_lane lower_lane} $stack_routes {
     lassign [drain_pad [lindex $upper_cols 0] $upper -$upper_lane] x y
     wire_x metal2 $x $track $y 0.2
     via2 $track $y
-    wire_y metal3 $track $y $bus_y($bit) 0.2
+    metal3_run $track $y $bus_y($bit) 0.2
     via3 $track $bus_y($bit)
     lappend bus_span($bit) $track
     lappend tracks $track
@@ -460,13 +526,17 @@ foreach {bit top_route join_route upper_lane lower_lane} $stack_routes {
     # upper half to lower half
     lassign $join_route jcol joffset
     set track [expr {[col_x $jcol] + $joffset}]
-    lassign [source_pad [lindex $upper_cols end] $upper $upper_lane] x y0
-    wire_x metal2 $x $track $y0 0.2
+    lassign [source_pad [lindex $upper_cols end] $upper $upper_lane] x0 y0
+    lassign [drain_pad [lindex $lower_cols 0] $lower $lower_lane] x1 y1
+    if {$bit in $wide_joins} {
+        wide_join $x0 $y0 $x1 $y1
+        continue
+    }
+    wire_x metal2 $x0 $track $y0 0.2
     via2 $track $y0
-    lassign [drain_pad [lindex $lower_cols 0] $lower $lower_lane] x y1
-    wire_x metal2 $x $track $y1 0.2
+    wire_x metal2 $x1 $track $y1 0.2
     via2 $track $y1
-    wire_y metal3 $track $y0 $y1 0.2
+    metal3_run $track $y0 $y1 0.2
 }
 
 # Top band heights: drain bar, source bar, cascode diffusion, driver rows
@@ -523,12 +593,39 @@ foreach bit $buses {
     wire_x metal4 [lindex $xs 0] [lindex $xs end] $bus_y($bit) 0.3
 }
 
+# vss mesh in metal 4: a line over every tap strip, joined by a wide vertical at each edge
+# Each strip reaches its line through vias of several cuts wherever no metal-3 run passes. The
+# bottom line stays inside the outline, and the top one keeps clear of the buses and the
+# cascode drain vias above it.
+set edge_width 5.0
+set mesh_top [expr {$driver_tap + 1.0}]
+foreach x0 [list $left [expr {$right - $edge_width}]] {
+    rect metal4 $x0 [expr {[tap_y $first_row] - 0.3}] [expr {$x0 + $edge_width}] $mesh_top
+}
+for {set row $first_row} {$row <= $last_row + 1} {incr row} {
+    set y [tap_y $row]
+    set y0 [expr {$y - 1.5}]
+    set y1 [expr {$y + 1.5}]
+    if {$row == $first_row} {
+        set y0 [expr {$y - 0.3}]
+        set y1 [expr {$y + 2.7}]
+    } elseif {$row == $last_row + 1} {
+        set y0 [expr {$bus_y([lindex $buses end]) + 0.9}]
+        set y1 [expr {$y + 0.4}]
+    }
+    rect metal4 $left $y0 $right $y1
+    strip_vias $y [expr {$left + 0.6}] [expr {$right - 0.6}]
+}
+strip_vias $driver_tap [expr {$left + 0.6}] [expr {$left + $edge_width - 0.3}]
+strip_vias $driver_tap [expr {$right - $edge_width + 0.3}] [expr {$right - 0.6}]
+
 # Ports
-label_port vss metal1 [expr {$left + 0.4}] [tap_y $first_row]
 label_port vbn metal3 [expr {$vbn_left + 3.0}] [expr {$driver_y + 0.605}]
 label_port vcn metal1 [expr {$band_left + 1.0}] [expr {$driver_y + 5.6}]
 label_port vdd metal1 [expr {$band_left + 1.0}] [expr {$driver_y + 10.8}]
 label_port sum metal5 $band_x0 $drain_bar
+label_port vss metal4 [expr {$left + $edge_width - 1.0}] [tap_y 2]
+label_port vss metal4 [expr {$right - $edge_width + 1.0}] [tap_y 2]
 
 puts "edge dummies drawn: $dummies"
 load dac
