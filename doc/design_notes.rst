@@ -341,3 +341,357 @@ Fix
    While ``sum`` is held, the replica drain gets 10 uA. It flows into the holding
    source and never reaches the array's probe. The branch runs now take 14 s, with
    the same currents.
+
+Thresholds taken from a state the converter never decides in
+-------------------------------------------------------------
+
+Symptom
+   At tt the converter gave code 13 at 10.1597 uA, while the model's T(13) was
+   10.1696 uA. Every code whose last decision starts from the lower clamp
+   carried the same offset.
+
+Cause
+   The lower-clamp threshold came from trial 255 stepping to 128 with 100 uA of
+   deficit, which leaves ``sum`` deep in the lower clamp. The converter decides
+   from trial k + 2^j, with the input within a few tens of nA of T(k), so it
+   never starts from there. That search gave +18.7 nA at tt, where the search
+   from trial 130 to 129 gives -6.3 nA.
+
+Fix
+   The model measures each threshold from the trial that comes before it in
+   the SAR: theta(up, 7) from 0 to 128, theta(up, 0) from 130 to 131 and
+   theta(down, 0) from 130 to 129. The ``transition`` bench converts 78 nA
+   either side of the model's T(k) on the whole converter at six codes and
+   every corner, and all 36 conversions landed right.
+
+The lower-clamp threshold depends on the trial current
+------------------------------------------------------
+
+Symptom
+   Searched to 3.1 nA at ss_cold without mismatch, the threshold of a last
+   decision on bit 0 from the lower clamp was +10.9 nA at code 13, -1.6 nA at
+   code 129 and -14.1 nA at code 249. From the upper clamp it was -14.1 nA at
+   codes 127, 131 and 255 alike.
+
+Cause
+   Not traced. The spread is largest at ss_cold and shrinks to 3.1 nA at
+   ff_hot.
+
+Fix
+   None needed: theta(down, 0) is taken at code 129, the middle of the range,
+   so no code is more than 12.5 nA from it, against the 78 nA that
+   ``transition_agreement`` allows.
+
+Node noise grows with the trial current
+---------------------------------------
+
+Symptom
+   ``node_noise`` was run at code 128 only, to 167 kHz, and read 6.0 nA. Run at
+   code 249 (194.922 uA) with the band to 1/(2 t_flip) of its corner, it gives
+   13.57 nA at tt, 11.39 nA at ss_cold and 14.96 nA at ff_hot against 13 nA.
+   At ff_hot the reference unit is 13.07 nA of the 14.96 nA, and 6.76 nA at
+   code 128.
+
+Cause
+   The ``vbn`` loop (reference drain, lvt follower ``XMSF``, gate line, reference
+   unit) holds the reference unit at exactly the reference current. Within the
+   loop's bandwidth the reference unit's own noise current therefore moves
+   ``vbn`` by that current over the reference unit's gm, and every branch that
+   is on copies it in proportion to its current. The input-referred share grows
+   with the trial current and is largest near code 249. The loop's bandwidth is
+   set by the 34 pF gate capacitor on ``iref`` against the reference unit's gm.
+   At ff_hot and code 249 a current injected at ``iref`` reaches the input
+   15.6 times larger at low frequency, 15.1 times at 100 kHz, 12.4 times at
+   250 kHz and about half as much near 500 kHz (an AC run of the noise deck with
+   a test current at ``iref``), so the whole band is open to it.
+
+   The same loop puts ``vbn`` back after each branch turn-on. Turning the MSB on
+   kicks ``vbn`` up by about 10 mV, the reference unit passes the kick on to
+   ``iref`` as a dip of about 9 mV, and the loop has to recover it to some tens
+   of microvolts before ``sum`` can settle. A slower loop makes that dip smaller
+   but recovers it later. For a first-order loop the error left after a fixed
+   settling time of about 3 us is largest when the loop's time constant is near
+   3 us, and it only falls below today's once the time constant is tens of
+   microseconds, which takes several nF on ``iref``.
+   The follower's and its sinks' noise, which the loop cancels below its
+   bandwidth, also grows as the loop slows. With ``iref`` held still the ff_hot
+   case at code 249 still gives 9.31 nA.
+
+Attempts in the bias cell
+   Each attempt changed the bias netlist in a scratch copy of the tree and ran
+   ``noise`` at ff_hot and ``resolve`` at ss_cold through ``signoff sim``. ``decision_time`` was
+   4.96 us at ss_cold before any change, with ``comparator_resolution`` at
+   2.55 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - ``node_noise`` at ff_hot, code 128 and 249
+        - ``decision_time`` at ss_cold
+        - Result
+      * - 1
+        - Gate capacitor on ``iref`` three times larger (``MCF`` 4 to 12 devices,
+          about 100 pF)
+        - 6.79 and 12.13 nA (reference unit 9.11 nA)
+        - 9.80 us, the MSB turn-on case (0 to 128)
+        - falls short, misses 7.5 us
+      * - 2
+        - Gate capacitor twice as large and a follower at twice the current
+          (``MSK`` 2 to 4 elements, ``XMSF`` 20 to 40 um wide), to stiffen
+          ``vbn`` against the kick
+        - 6.99 and 12.54 nA
+        - 7.31 us
+        - falls short, slows ``decision_time`` by 2.35 us and costs 25 uA of
+          supply current
+      * - 3
+        - Gate capacitor twice as large and the ``vbn`` MIM decoupling three
+          times larger (``CB`` 4 to 12)
+        - 7.29 and 13.17 nA
+        - 7.62 us
+        - falls short on both
+
+   ``comparator_resolution`` stayed at 2.55 to 2.56 us in all three. Single
+   runs of the 0 to 128 case alone gave 6.51 us with 1.5 times the gate
+   capacitor (13.89 nA at ff_hot) and 4.62 us with the MIM decoupling alone
+   three times larger (15.06 nA). None of the settings tried meets both.
+
+Fix
+   None in the bias cell. The cause is the reference unit's noise, and a
+   quieter reference unit is the fix. As an estimate, a reference of two units
+   at 25 uA with the gate capacitor doubled (so that the loop's time constant
+   and its recovery stay as they are) was run on a scratch copy of the
+   extracted netlist with the reference elements and cascode duplicated and an
+   ideal 25 uA reference current. It gave 11.77, 10.49 and 8.72 nA at code 249
+   at ff_hot, tt and ss_cold (6.64 nA at ff_hot and code 128), the reference
+   unit's share falling by the expected square root of two (13.07 to 9.25 nA at
+   ff_hot), and 4.88 us for the 0 to 128 decision at ss_cold. It needs a 1:2
+   mirror of the 12.5 uA input in the bias cell (12.5 uA of supply current) and
+   a reference unit redrawn in the array, and the mirror's own noise was not in
+   that run. ``node_noise`` stays pending with 14.96 nA at ff_hot and code 249.
+
+The model stopped on an offset of a quarter LSB
+-----------------------------------------------
+
+Symptom
+   With 2.5 uA sunk from ``sum`` by a misconnected tail device, ``linearity``
+   at tt exited with an error (``measure crossing_v find(AT): out of
+   interval``) in place of a figure.
+
+Cause
+   Each threshold search covered +-200 nA about its trial code's current. A
+   larger offset left one verdict in every step, and in runs far from the
+   threshold the previous trial no longer left ``sum`` at the clamp the
+   decision starts from, so ``cmp`` crossed at time zero and the measure of
+   the decision voltage failed.
+
+Fix
+   A search that sees only one verdict runs once more, in a fourth ngspice run
+   of the same draw, over a span 32 times wider with five more steps, which
+   keeps the 12.5 nA resolution. The decision voltage is measured only in runs
+   where ``cmp`` started on the clamp's side. In the copy with the misconnected
+   tail the model then gives an offset of +3.35 LSB and code 255 missing; the
+   intact model needed no wide run at the three corners without mismatch.
+
+The reset test passed with resets missing
+-----------------------------------------
+
+Symptom
+   With the resets of ``trial``, ``valid`` or the step counter deleted, the
+   reset test still counted 0 unknown outputs.
+
+Cause
+   The clock ran through the power-on reset, and the first sample came after a
+   rising edge, by which time clocking had already loaded known values into
+   every register that reset had missed.
+
+Fix
+   The clock is held low through the power-on reset, and every output and the
+   step counter are sampled before the first edge. Each deleted reset now
+   shows unknown bits just after release.
+
+The array's ground return
+-------------------------
+
+Symptom
+   With the array extracted with wire resistance (``parasitics = "rc"``), the MSB
+   carry without mismatch at tt read -116.7 nA at -20 C and +84.4 nA at 105 C,
+   against -66.4 and +120.4 nA with C only, and the full-scale current came out
+   94 nA higher at -20 C and 71 nA higher at 105 C. Bit 3 alone lost 17.5 nA.
+   C-only extraction shows none of this, since an operating point does not see
+   capacitance.
+
+Cause
+   The sources returned to ``vss`` through the 0.6 um metal-1 tap strips, joined
+   only by two 0.8 um metal-1 straps at the edges, to one ``vss`` pin in the
+   bottom left corner. A resistor network of that return (``rc/network.py``, from
+   the tables of the layout script and the drawn GDS, gm/Id 7.9 per volt at
+   -20 C) puts the reference's sources 2.37 mV above the pin at full scale and
+   the other strings' sources up to 1.18 mV from the reference's. The reference
+   sits mid-array, so its sources rise most and take ``vbn`` up with them, and
+   the other strings gain current. A millivolt between the reference's sources
+   and a branch's is about 0.8 uA at full scale, one LSB. Bit 3's mid-string join
+   ran through about 108 um of 0.4 um metal 2 and 135 um of 0.4 um metal 3, about
+   50 Ohm in series with its lower element.
+
+Fix
+   ``vss`` is now a metal-4 mesh. Each tap strip has a metal-4 line over it
+   (3 um wide, 3.7 um over the top strip), reached through 2 um vias of several
+   cuts wherever no metal-3 track passes (631 via stacks, from metal 1 to metal
+   4). Two 5 um metal-4 verticals join the lines at the edges, and each carries a
+   ``vss`` pin at mid-height. Bit 3's join runs in 3 um of metal 4 along the lower
+   row and in a 2.8 um metal-3 riser, which has the same sheet resistance. The
+   riser cannot be metal 4 because it would cross the mesh lines. The join is now
+   about 8 Ohm (computed from the drawn widths and via cuts). The outline is
+   unchanged. The mesh adds 360 fF of wiring capacitance (``dac.wiring_fF``
+   2547.0 fF against 2187.4), mostly between ``vss`` and ``vbn`` (+236 fF on
+   ``vbn``), with +34 fF on ``t7`` and +7 fF on ``sum``.
+
+   The computed network gives, at -20 C:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before the mesh
+        - After the mesh
+      * - Reference's source rise at full scale
+        - 2.37 mV
+        - 0.049 mV
+      * - Largest source offset from the reference's, full scale
+        - 1.18 mV
+        - 0.030 mV
+      * - Carry shift
+        - -49.5 nA
+        - -1.2 nA
+      * - Full-scale current shift
+        - +282.4 nA
+        - +8.4 nA
+
+   With the pin on one edge only, the mesh still gives 0.041 mV, -1.0 nA and
+   +8.1 nA.
+
+   The resistance-extracted array gives, at tt without mismatch (``make rc-check
+   RC_BENCHES="rc bits"``, run on the layout before the mesh and after it):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Temperature
+        - C only
+        - RC, before the mesh
+        - RC, after the mesh
+      * - MSB carry
+        - -20 C
+        - -66.4 nA
+        - -116.7 nA (-50.3)
+        - -124.1 nA (-57.8)
+      * - MSB carry
+        - 105 C
+        - +120.4 nA
+        - +84.4 nA (-36.0)
+        - +78.8 nA (-41.6)
+      * - Full-scale current
+        - -20 C
+        - 199.296 uA
+        - 199.390 uA (+94)
+        - 199.339 uA (+43)
+      * - Full-scale current
+        - 105 C
+        - 199.165 uA
+        - 199.236 uA (+71)
+        - 199.198 uA (+33)
+
+   The figures in parentheses are the moves from C only, in nA. The aim was a
+   carry move of at most 10 nA and a full-scale move of at most 40 nA at both
+   temperatures. The extracted array misses it for the reason in the next note.
+   The computed network stands in for the return.
+
+Resistance extraction gives the elements' contacts uneven resistance
+--------------------------------------------------------------------
+
+Symptom
+   After the mesh, the resistance-extracted array still moved the carry by
+   -57.8 nA at -20 C, more than before the mesh. Run branch by branch (bench
+   ``bits``), the branches built like the reference came within 3 nA of C only,
+   and three deep stacks did not:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Branch alone, -20 C
+        - RC less C only, before the mesh
+        - RC less C only, after the mesh
+      * - Bit 7
+        - +17.0 nA
+        - -3.0 nA
+      * - Bit 6
+        - +10.3 nA
+        - +0.9 nA
+      * - Bit 5
+        - -1.4 nA
+        - -0.4 nA
+      * - Bit 4
+        - 0.0 nA
+        - -0.1 nA
+      * - Bit 3
+        - -17.5 nA
+        - -2.0 nA
+      * - Bit 2
+        - +37.5 nA
+        - +36.9 nA
+      * - Bit 1
+        - -1.3 nA
+        - -1.6 nA
+      * - Bit 0
+        - +10.2 nA
+        - +10.1 nA
+      * - Dummy
+        - +10.0 nA
+        - +9.8 nA
+
+   After the mesh the carry's move equals the sum of the single-branch moves
+   within 1.2 nA, so the shared return no longer couples the branches. Before
+   the mesh the two differed by 19.5 nA.
+
+Cause
+   The extraction gives each element's own source and drain a resistance that
+   depends on the device cell, not on the drawn contacts. From the node voltages
+   of the extracted operating points at -20 C, the resistance between the
+   terminals of two bridged elements is 180 Ohm in the 15.9 um elements of bit 1
+   and 190 Ohm across bit 3's two 15 um elements (of which the join is about
+   8 Ohm), but 11 Ohm in the 15.56 um elements of bit 2 and the 16.07 um elements
+   of bit 0 and the dummy. The extracted network between the two 15 um elements
+   of a reference string is 219 Ohm. The kit's generator draws all of them with
+   the same contact
+   columns, about 44 diffusion contacts a terminal at 185 Ohm each in the kit's
+   Magic tech file, so about 4 Ohm. The reference's strings lose about 1.7 mV of
+   gate drive to this resistance, ``vbn`` rises by as much, and the branches that
+   have little of it (bits 2 and 0 and the dummy) gain 1.2 to 1.3 %.
+
+Fix
+   None in the layout, since it is not the return. The extraction cannot judge
+   the carry to 10 nA, so the return is judged by the computed network
+   (``rc/network.py``, printed by ``make rc-check``). CI stays on C-only
+   extraction.
+
+Magic writes a GDS with missing vias and exits 0
+------------------------------------------------
+
+Symptom
+   The first mesh drew its strip vias with metal-3-to-metal-4 via tiles 0.24 um
+   tall. ``make layout`` succeeded, and ``build/layout/dac.log`` ended with
+   "633 problems occurred".
+
+Cause
+   Magic could not fit a via3 cut in a tile that small ("no room for contacts in
+   area"), so it wrote the GDS without those cuts and exited 0. The Makefile
+   checks only that a GDS was written, and a missing cut between two pieces of a
+   net that are also joined elsewhere shows in neither DRC nor LVS.
+
+Fix
+   Every via tile of the mesh is now at least 0.34 um tall, and the log of each
+   ``make layout`` is checked for feedback entries (none now). The layout rule
+   should fail on "problems occurred" in the log.

@@ -6,9 +6,11 @@ concrete cases by hand from the kit's model files. A second reading of the plan
 and the specification added cases A to C. After the first circuit had been built,
 it was read as netlists and decks and run on inputs of its own, and the plan for
 the drawn array, the model and the logic was read against it, which gave cases
-11 to 18. Cases 19 to 21 came from the same reading of the first circuit. Each
-row gives the failing case, how serious it is, what was done, the run or test
-that covers it, and where it stands.
+11 to 18. Cases D to H came from the same reading of the first circuit and from
+the crossings. Cases 19 to 27 came from a third review, of the converter as
+landed with the array drawn, the model and the logic, and keep that review's
+numbers. Each row gives the failing case, how serious it is, what was done, the
+run or test that covers it, and where it stands.
 
 Review of the plan
 ------------------
@@ -189,9 +191,9 @@ Review of the first circuit and of the plan for the drawn array
      - A threshold taken from ``resolve`` carries a second array's mismatch draw.
      - serious
      - The model's thresholds come from the same array, bias and comparator as
-       its branch currents, in runs of one netlist and one seed. The threshold
-       runs read code 128's own current at the balance voltage and search the
-       input about it. Each run checks that it finds the first run's balance
+       its branch currents, in runs of one netlist and one seed. Each threshold
+       run reads its own trial code's current at the balance voltage and
+       searches the input about it. Each run checks that it finds the first run's balance
        voltage, so a second draw would stop it.
      - ``linearity`` and ``agree``.
      - fixed
@@ -226,7 +228,7 @@ Review of the first circuit and of the plan for the drawn array
      - The README says that ``clock_250k`` holds for the mid-code inputs only.
      - ``resolve`` (decision_time).
      - documented
-   * - 19
+   * - D
      - ``node_noise`` read 23.6 nA rms at ff_hot against its 13 nA share.
      - minor
      - Split by device, 22.4 nA was the first inverter's flicker noise, referred
@@ -237,7 +239,7 @@ Review of the first circuit and of the plan for the drawn array
        ``sum``, had only reached 19.0 nA.
      - ``noise`` (node_noise).
      - fixed in the measurement
-   * - 20
+   * - E
      - ``carry`` and ``resolve`` held the bias cell's OTA current output at 0.8 V
        with a voltage source.
      - minor
@@ -247,7 +249,7 @@ Review of the first circuit and of the plan for the drawn array
        at every point.
      - ``carry``, ``carry_schematic``, ``resolve``.
      - fixed
-   * - 21
+   * - F
      - Below some input the OTA cannot hold ``rep`` within 5 mV, and the next
        conversion after such a period was never shown.
      - minor
@@ -256,7 +258,7 @@ Review of the first circuit and of the plan for the drawn array
      - ``recovery_corners``, ``recovery_typical`` (project rows); the held
        inputs are in the README's section on where ``rep`` is held.
      - fixed
-   * - 22
+   * - G
      - On 10 mismatch samples of the whole converter at tt, sample 2 gave two
        codes low at 150.391 and 194.922 uA.
      - serious
@@ -265,7 +267,7 @@ Review of the first circuit and of the plan for the drawn array
        replica, so the bench keeps them out of the draw (see the design notes).
      - ``code_mismatch`` (project row, 10 samples at tt).
      - fixed
-   * - 23
+   * - H
      - At the crossings the carry without mismatch is +120 to +121 nA at 105 C
        against -66 to -67 nA at -20 C, while ``msb_carry`` judges it with
        mismatch at -20 C only, and the error budget's Vds and leakage entry
@@ -276,3 +278,152 @@ Review of the first circuit and of the plan for the drawn array
        390 nA. The hot carry becomes a row of its own.
      - ``msb_carry_hot`` (project row, 30 samples at 105 C, every corner).
      - covered
+
+Third review: the converter as landed
+-------------------------------------
+
+The runs named here are ``signoff sim`` runs of one bench at one corner on the
+working tree of the commit that brought each change (the logic rows on
+e943633, the wire loads of row 27 on c2e086b, the model rows on 6fc0f0f, the
+fault of row 26 on a patched copy of d19a1f2), the logic's own runners, and
+``make rc-check`` on the layout before and after the mesh. The rows met in CI
+are in the README's results table, with the CI run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 19
+     - The array's ``vss`` returned through its 0.6 um metal-1 tap strips and two
+       edge straps to one pin in a corner. The reference's sources sat 2.37 mV
+       above the pin at full scale (computed), and a resistance-extracted array
+       moved the carry by -50.3 nA at -20 C and -36.0 nA at 105 C, and the
+       full-scale current by +94 and +71 nA, against C only. Bit 3's join was
+       about 50 Ohm.
+     - serious
+     - A metal-4 mesh, 3 um lines over every tap strip with vias of several cuts,
+       5 um verticals at both edges with a ``vss`` pin on each. Bit 3's join in
+       3 um of metal 4 and a 2.8 um metal-3 riser (about 8 Ohm). Computed after
+       the mesh: 0.030 mV of source offset, carry -1.2 nA, full scale +8.4 nA.
+       The extracted array still moves the carry by -57.8 nA, through the
+       elements' own contact resistance, which the extraction makes uneven
+       between device cells (see the design notes).
+     - ``make rc-check`` before and after (design notes); ``msb_carry`` in CI.
+     - fixed in the return; the extraction's aim missed, listed in
+       ``signoff/pending`` as a fault of the extraction
+   * - 20
+     - ``agree`` cannot fail on a model error. Both sides hold ``sum`` at the
+       balance voltage, where superposition holds exactly (0.001 nA at every
+       corner), and the model's transitions were never compared with the
+       converter's.
+     - serious
+     - A project row ``transition_agreement``: for codes 13, 64, 127, 128, 192
+       and 249 at each corner without mismatch, the whole converter with its SAR
+       logic and the extracted array converts T(k) minus 78 nA and then T(k) plus
+       78 nA in one run, and must give k - 1 and then k. ``model_agreement`` stays
+       as the check of the branch table and the array's wiring.
+     - ``transition`` (transition_agreement), every corner: 0 wrong codes of 36
+       in ``signoff sim`` runs at each corner. A run outside CI with the model's
+       T(k) shifted up by 150 nA at tt (codes 13 and 249 only) gave one wrong
+       code at each, so the row can fail.
+     - fixed
+   * - 21
+     - Theta was measured only at code 128, from code 0 and from code 255, while
+       a real decision at code k starts from trial k minus or plus 2^j. At tt the
+       converter gave 13 at 10.1597 uA where the model's T(13) was 10.1696 uA.
+     - minor
+     - theta(clamp, j) with the real switching: theta(up, 7) from trial 0 to 128,
+       theta(up, 0) and theta(down, 0) from trial 130 to 131 and to 129. Bits 1 to
+       6 take bit 0's threshold of their clamp, which their own searches matched
+       within 9.4 nA at every corner. The search from code 255 is gone, since the
+       converter never decides from there. theta(down) at tt went from +18.7 to
+       -6.3 nA and T(13) to 10.1447 uA, between the converter's 12 at 10.0667 uA
+       and 13 at 10.2227 uA.
+     - ``transition`` (transition_agreement); ``linearity``;
+       ``tests/test_transfer.py`` and ``tests/test_transition.py``.
+     - fixed
+   * - 22
+     - ``node_noise`` was run at code 128 only, over 100 Hz to 167 kHz. The
+       reference unit's noise reaches every branch through ``vbn``, so the noise
+       grows with the trial current. At code 249 on the extracted array it was
+       11.2 nA rms to 167 kHz and 14.4 nA to 333 kHz at ff_hot.
+     - serious
+     - The bench runs code 128 and code 249 with the band to 1/(2 t_flip) of
+       its corner and prints each source's share. At code 249 it gives 13.57,
+       11.39 and 14.96 nA at tt, ss_cold and ff_hot, of which the reference unit
+       is 12.18, 10.36 and 13.07 nA. Three attempts in the bias cell (a larger
+       gate capacitor on ``iref``, with a stronger follower, with more ``vbn``
+       decoupling) met the noise only by slowing ``decision_time`` at ss_cold
+       from 4.96 us to 7.3 to 9.8 us, because the same loop recovers ``vbn``
+       after each branch turn-on (see the design notes). A reference of two
+       units at 25 uA gives an estimated 11.77 nA at ff_hot. The model scales
+       the reference unit's share with the trial current.
+     - ``noise`` (node_noise), error budget, ``linearity``.
+     - open, pending with 14.96 nA at ff_hot
+   * - 23
+     - The reset test missed three of the four resets it exists for. The clock
+       ran through the power-on reset, so ``trial``, ``valid`` and the step
+       counter were flushed by clocking before the first sample.
+     - serious
+     - The clock is held low through the power-on reset, and every output and
+       the step counter are sampled 1 ns after release, before any edge, and
+       then after every rising edge as before. Each reset deleted in turn in a
+       copy of ``rtl/sar.sv`` gives unknown state bits just after release: step
+       4 (1428 over the whole test, since every later state stays unknown),
+       trial 8 (8), code 8 (80), valid 1 (1). The intact logic gives 0.
+     - ``reset`` (logic_reset); the four deletions are cases of
+       ``tests/test_logic.py``.
+     - fixed
+   * - 24
+     - Only slow-corner setup and fast-corner hold were bound; fast-corner setup
+       and slow-corner hold were printed only.
+     - serious
+     - ``logic_setup_slack`` and ``logic_hold_slack`` each take the worse of the
+       two corners. The flow gave setup 97.19 ns slow and 98.90 ns fast, hold
+       0.237 ns slow and 0.099 ns fast, so the rows read 97.19 and 0.099 ns.
+     - ``flow`` (logic_setup_slack, logic_hold_slack).
+     - fixed
+   * - 25
+     - The logic bench never checked ``trial``: deleting the clock-0 clear passed
+       it.
+     - minor
+     - The bench computes the trial register expected after every edge from
+       its comparator model and checks it. With the clock-0 clear deleted every
+       code still comes out right, and the bench gives 259 failures, one at
+       clock 0 of each conversion that follows a non-zero trial.
+     - ``logic`` (logic_bench); a case of ``tests/test_logic.py``.
+     - fixed
+   * - 26
+     - Of the four planted faults one was in a circuit; the specification asks
+       for two in circuits, one of which moves a figure of the model.
+     - minor
+     - ``tail_on_sum``: the drain of MNT2, the second unit of the OTA's tail,
+       labelled ``sum`` instead of ``tail`` in the isolation schematic. It sinks
+       2.5 uA from ``sum``, which the model's thresholds take in as an offset of
+       3.35 LSB, so T(255) lies above 200 uA and code 255 is missing. The
+       threshold search now tries once more over a span 32 times wider when it
+       sees only one verdict, since an offset of more than 200 nA stopped the
+       model with an error before. ``linearity`` at tt in a patched copy gave
+       ``missing_codes`` 1 and an offset of +3.35 LSB.
+     - ``missing_codes`` under the fault in CI; ``tests/test_threshold_search.py``.
+     - fixed
+   * - 27
+     - ``bias``, ``isolation`` and ``comparator`` carried no estimated wire loads
+       of their own, and the bench replica had no junction areas and ``rep`` no
+       wire load.
+     - minor
+     - Estimated wire loads inside the three schematics (0.1 fF/um, each marked
+       with the length it assumes, 4 to 20 fF a net), junction areas on the bench
+       replica and its master as the kit's symbols give them, and 19 fF of wire
+       on ``rep``. ``loop_phase_margin`` at 1 uA is 77.4, 77.8 and 77.0 deg at
+       tt, ss_cold and ff_hot (78.5 deg at worst before). The replica rows read
+       +1.57 and -2.36 mV at tt, +2.90 and -2.89 mV at ss_cold, +2.11 and
+       -2.19 mV at ff_hot.
+     - ``loop`` (loop_phase_margin), ``convert`` (replica_max, replica_min).
+     - fixed

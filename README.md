@@ -85,21 +85,47 @@ The kit's threshold-mismatch coefficient for `nfet_01v8` is 3.356 mV um (3.284 m
 
 ### The model
 
-`model/` computes the converter's transfer from block runs of one corner and one mismatch sample. `python3 -m model.linearity` is the command of the `linearity` bench. It writes one netlist of bias, `dac` (extracted), isolation cell and comparator through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs it three times in ngspice, so every run draws the same mismatch. Each run checks that it finds the first run's balance voltage again.
+`model/` computes the converter's transfer from block runs of one corner and one mismatch sample. `python3 -m model.linearity` is the command of the `linearity` bench. It writes one netlist of bias, `dac` (extracted), isolation cell and comparator through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs it three times in ngspice (four where a threshold needs the wide search below), so every run draws the same mismatch. Each run checks that it finds the first run's balance voltage again.
 
 1. The balance voltage of `sum` (every branch off, no input), the upper clamp (1 LSB of input over an empty array) and the lower clamp (code 128, no input).
 2. With `sum` held at the balance voltage and at each clamp, the array's current with every branch off (`i_off`), with each bit alone and with the dummy alone. The weights `w[b]` are read at the balance voltage and the slopes `s[b]` between the clamps.
-3. The thresholds. From each clamp, the trial code steps to 128 with the input a little above or below code 128's own current at the balance voltage, and `cmp` is read one 100 kHz bit later. Five bisection steps over +-200 nA find the input at which the decision turns, to 12.5 nA. The node noise comes from `.noise`, read at `x` as in the `noise` bench.
+3. The thresholds, in the state the converter decides in (below), and the node noise from two `.noise` runs.
 
-The trial current of code k is I(k) = i_off + sum of (w[b] + s[b] dv) over its set bits, and the transition into code k is T(k) = I(k) + theta. The clamp, and with it theta and the decision voltage dv, is that of the last decision for k: the upper one when the next higher bit of k is set (or for code 128), else the lower one. Each T(k) takes a draw of the node noise with a fixed seed, and the noise's 3 sigma is printed beside the result as an estimate. `model/transfer.py` then gives DNL over codes 1 to 254, end-point INL through T(1) and T(255), missing codes (code 0 when T(1) is not above zero, code 255 when T(255) is not below 200 uA), the gain error and the offset. `tests/test_transfer.py` checks these measures on transfers with known answers.
+The last decision for code k is on its lowest set bit j. The trial before it was k - 2^j when bit j + 1 was kept, which leaves `sum` at the upper clamp, or k + 2^j when it was cleared (lower clamp). For code 128 it is code 0, since clock 0 turns every branch off. The model measures three of these decisions as theta(clamp, j):
 
-`python3 -m model.agree` is the `agree` bench. It runs the same netlist with every bit of codes 13, 64, 127, 128, 192 and 249 set together at the balance voltage, and prints the model's I(k) from the single-branch runs less the array's current. The branch table (strings, series depth, element size) lives in `model/branches.py`, which both the model and the error budget read, and is checked against the `dac` netlist.
+| Threshold | Previous trial | Trial | Serves |
+|---|---|---|---|
+| theta(up, 7) | 0 | 128 | code 128 |
+| theta(up, 0) | 130 | 131 | every code whose last decision is on bits 0 to 6 from the upper clamp |
+| theta(down, 0) | 130 | 129 | every code whose last decision is on bits 0 to 6 from the lower clamp |
+
+In each, the enables step from the previous trial to the trial with the input near the trial's own current at the balance voltage, and `cmp` is read one 100 kHz bit later. Five bisection steps over +-200 nA find the input at which the decision turns, to 12.5 nA. A search that sees only one verdict (an offset of more than a quarter LSB) runs once more, in a fourth run of the same draw, over +-6.4 uA with ten steps, and stops the run if it again sees one verdict. Bits 1 to 6 take bit 0's threshold of their clamp. Searched one by one at each corner without mismatch, to 3.1 nA, their own thresholds lay within 9.4 nA of it, and bit 0's own thresholds at codes 13, 127, 249 and 255 within 12.5 nA. A search for every bit and clamp would more than double the bench's time.
+
+The trial current of code k is I(k) = i_off + sum of (w[b] + s[b] dv) over its set bits, and the transition into code k is T(k) = I(k) + theta(clamp, j), with the decision voltage dv of the same case.
+
+The reference unit's noise moves `vbn`, and with it every branch that is on, so the noise at `sum` grows with the trial current. The two `.noise` runs are read at `x`, as in the `noise` bench, at the last decisions of codes 128 and 249 (the trial code with 390 nA in excess). The model fits noise^2 = a + b I^2 through them, with I the trial current, so it needs no device name of the extracted array. Each T(k) takes a draw of the noise at I(k) with a fixed seed, and the 3 sigma at code 255 is printed beside the result as an estimate. The band runs from 100 Hz to 1/(2 t_flip), with t_flip the longest flip of `comparator_resolution` at the corner, as in the `noise` bench:
+
+| Corner | t_flip | Band edge |
+|---|---|---|
+| tt | 1.693 us | 295 kHz |
+| ss_cold | 2.549 us | 196 kHz |
+| ff_hot | 1.267 us | 395 kHz |
+
+The flip times are a table in `model/blocks.py`, from `signoff sim` of the `resolve` bench at each corner on the tree of commit cbf9058, and the model takes the band edge from them.
+
+At tt without mismatch the two runs gave 6.86 nA rms at code 128 and 12.89 nA at code 249, which splits into 2.08 nA that stays and 0.065 nA per uA of trial current.
+
+`model/transfer.py` then gives DNL over codes 1 to 254, end-point INL through T(1) and T(255), missing codes (code 0 when T(1) is not above zero, code 255 when T(255) is not below 200 uA), the gain error and the offset. `tests/test_transfer.py` checks these measures, the last decision of each code and the thresholds it takes on transfers with known answers.
+
+Two benches hold the model against the circuit. `python3 -m model.agree` (`agree`, row `model_agreement`) compares DAC currents at a forced `sum`. It runs the same netlist with every bit of codes 13, 64, 127, 128, 192 and 249 set together, `sum` held at the balance voltage, and prints the model's I(k) from the single-branch runs less the array's current. There the branches couple only through gate lines with no DC load, so the two agree by construction (0.001 nA) unless the array's wiring or the branch table is wrong. `python3 -m model.transition` (`transition`, row `transition_agreement`) compares the model with the converter. At each corner without mismatch it builds the model from the block runs, then runs the whole converter of `benches/conversion.spice` (`bugle_core`, the extracted array and the SAR logic through d_cosim) once for each of the six codes. Each run converts T(k) minus 78 nA and then T(k) plus 78 nA (0.1 LSB), with T(k) taken without the noise draw and the input stepped between the two conversions as in the `recovery` deck, and must give k - 1 and then k. `code_error` is the number of the two conversions that missed (0, 1 or 2). The six runs of a corner go side by side, one ngspice thread each (`TRANSITION_JOBS`, default 6, lowers the count).
+
+The branch table (strings, series depth, element size) lives in `model/branches.py`, which both the model and the error budget read, and is checked against the `dac` netlist.
 
 ### The SAR logic
 
-`rtl/sar_tb.sv` is a self-checking testbench in Icarus (`rtl/logic.sh`). Its comparator model sets `cmp` 2 us after each trial change when the input is above T(trial), with the transitions that the model gives at tt without mismatch (`rtl/transitions_tt.txt`, written by `make transitions`). It converts the middle of every code from 0 to 255, then 200, 210 and 250 uA (code 255), then asserts reset in mid-conversion and checks the conversions after it. `rtl/sar_reset_tb.sv` (`rtl/reset.sh`) counts every output bit that is x or z at a rising clock edge after reset is released.
+`rtl/sar_tb.sv` is a self-checking testbench in Icarus (`rtl/logic.sh`). Its comparator model sets `cmp` 2 us after each trial change when the input is above T(trial), with the transitions that the model gives at tt without mismatch (`rtl/transitions_tt.txt`, written by `make transitions`). It converts the middle of every code from 0 to 255, then 200, 210 and 250 uA (code 255), then asserts reset in mid-conversion and checks the conversions after it. After every clock edge it checks `trial` against the register that its comparator model expects, as well as `valid` and `code`. `rtl/sar_reset_tb.sv` (`rtl/reset.sh`) holds the clock low through the power-on reset, so that no register is set by clocking, and counts every bit of the outputs and the step counter that is x or z just after release and at every rising edge after it. With any one of the four resets (step, trial, code, valid) deleted it counts unknown bits already at release; `tests/test_logic.py` tries each deletion on a copy.
 
-`flow/run.sh` takes `sar` through Yosys and the stock OpenROAD flow for sky130hd with CORNERS = slow fast (`ss_n40C_1v60`, the slower of the two `ss` libraries at 1.60 V, and `ff_n40C_1v95`), a 5 % derate and a hold margin of 0.1 ns. It then times the routed logic in OpenSTA with each corner loaded alone (`flow/sta.tcl`), and reads the route's violations, the cell area and the power from the flow's reports.
+`flow/run.sh` takes `sar` through Yosys and the stock OpenROAD flow for sky130hd with CORNERS = slow fast (`ss_n40C_1v60`, the slower of the two `ss` libraries at 1.60 V, and `ff_n40C_1v95`), a 5 % derate and a hold margin of 0.1 ns. It then times the routed logic in OpenSTA with each corner loaded alone (`flow/sta.tcl`), and reads the route's violations, the cell area and the power from the flow's reports. `logic_setup_slack` and `logic_hold_slack` each take the worse of the two corners.
 
 ## Blocks
 
