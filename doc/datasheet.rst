@@ -188,15 +188,58 @@ given here apart.
 
 .. include:: gain_offset.rst
 
-The model is checked against the extracted array at codes 13, 64, 127, 128, 192
-and 249, with every bit of each code set at once. This shows what superposing
-single-branch runs misses (the shared ``vbn``, leakage and the Vds of each
-branch).
+The model is checked against the circuit in two ways, at codes 13, 64, 127,
+128, 192 and 249. ``model_agreement`` compares DAC currents: the extracted array
+with every bit of each code set at once, ``sum`` forced to the balance voltage,
+against the model's sum of single-branch currents. It shows what superposition
+misses (the shared ``vbn``, leakage and the Vds of each branch), but the
+comparator's threshold is not part of it. ``transition_agreement`` compares the
+model with the converter: at each corner the whole converter, with its SAR logic
+and the extracted array, converts 78 nA (0.1 LSB) below and then above the
+model's T(k), and must give k - 1 and then k. It holds the model's transitions,
+thresholds included, within 0.1 LSB of the converter's own.
 
 .. figure:: agree.png
 
    The model's DAC current against the extracted array's at each corner, with the
    difference on the right axis and the limit dashed. The title names the run.
+
+Node noise
+----------
+
+The input-referred noise at ``sum`` is an estimate from ``.noise``, since the
+kit's devices are silent in transient. It is read at ``x``, where the decision
+is taken, from 100 Hz to 1/(2 t_flip) of the corner, with t_flip the longest
+flip of ``comparator_resolution`` there (295, 196 and 395 kHz at tt, ss_cold and
+ff_hot). The reference unit's noise reaches every branch that is on through
+``vbn``, so the noise grows with the code. Figures in nA rms from ``signoff sim``
+of the ``noise`` bench at each corner on the tree of commit c2e086b (schematic
+leaves, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 128
+     - Code 249
+     - Reference unit's share at code 249
+   * - tt
+     - 7.42
+     - 13.57
+     - 12.18
+   * - ss_cold
+     - 6.23
+     - 11.39
+     - 10.36
+   * - ff_hot
+     - 8.18
+     - 14.96
+     - 13.07
+
+The ``node_noise`` row (at most 13 nA) is missed at code 249 at tt and ff_hot,
+and the error budget carries 3 sigma of the worst figure, 44.9 nA against its
+39 nA share. The model scales its noise draw with the trial current from the
+same two codes.
 
 Supply current
 --------------

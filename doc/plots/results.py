@@ -14,6 +14,7 @@ STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<status>[^:]+): (?P<t
 SOURCES = {
     "linearity": "model",
     "agree": "model",
+    "transition": "model against the extracted converter",
     "carry_schematic": "schematic",
     "logic": "RTL",
     "reset": "RTL",

@@ -24,24 +24,28 @@ Every figure here comes from `signoff run` in the CI run named below, on the ext
 |---|---|---|---|---|
 | code_typical | 0 codes | 0 (codes 13, 64, 128, 192, 249) | tt, all five inputs | extracted |
 | code_corners | within 1 code | 0 | every corner | extracted |
-| replica_max | within 5 mV | 2.92 mV | ss_cold, 10.547 uA | extracted |
-| replica_min | within 5 mV | -2.88 mV | ss_cold, 50.391 uA | extracted |
+| replica_max | within 5 mV | 2.89 mV | ss_cold, 10.547 uA | extracted |
+| replica_min | within 5 mV | -2.89 mV | ss_cold, 50.391 uA | extracted |
 | supply_current | at most 100 uA | 74.3 uA | tt, 10.547 uA | extracted |
 | msb_carry | 3 sigma within 390 nA | -245 nA (30 samples) | tt, -20 C | extracted |
-| loop_phase_margin | at least 55 deg | 78.5 deg | ff_hot, 1 uA | extracted |
-| comparator_phase_margin | at least 45 deg | 67.3 deg | ss_cold, 100 uA | extracted |
-| dnl_max, dnl_min | within 0.7 LSB | +0.204 LSB, -0.251 LSB (20 samples a corner) | ff_hot sample 8, ss_cold sample 6 | model |
-| inl_max, inl_min | within 1 LSB | +0.168 LSB, -0.154 LSB | ff_hot samples 18 and 16 | model |
+| loop_phase_margin | at least 55 deg | 77.0 deg | ff_hot, 1 uA | extracted |
+| comparator_phase_margin | at least 45 deg | 66.2 deg | ss_cold, 100 uA | extracted |
+| dnl_max, dnl_min | within 0.7 LSB | +0.199 LSB, -0.235 LSB (20 samples a corner) | ff_hot sample 8, ss_cold sample 6 | model |
+| inl_max, inl_min | within 1 LSB | +0.215 LSB, -0.138 LSB | ff_hot sample 11, ss_cold sample 1 | model |
 | missing_codes | 0 | 0 | every corner and sample | model |
-| model_agreement | within 156 nA | 0.001 nA | every corner | model against extracted |
+| model_agreement | within 156 nA | 0.001 nA | every corner | model against extracted array, DAC currents at a forced `sum` |
+| transition_agreement (own) | 0 codes | 0 (36 conversions at T(k) -+ 78 nA, codes 13, 64, 127, 128, 192, 249) | every corner | model against the extracted converter |
+| node_noise (own) | at most 13 nA | 14.96 nA, missed and pending (6.23 to 8.18 nA at code 128) | ff_hot, code 249 | extracted, estimate from .noise |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL |
-| logic_setup_slack | at least 0 | 97.19 ns | slow corner, 5 % derate | routed netlist |
-| logic_hold_slack | at least 0 | 0.099 ns | fast corner, 5 % derate | routed netlist |
+| logic_setup_slack | at least 0 | 97.19 ns | slow corner (fast 98.90 ns), 5 % derate | routed netlist |
+| logic_hold_slack | at least 0 | 0.099 ns | fast corner (slow 0.237 ns), 5 % derate | routed netlist |
 | logic_route | 0 | 0 violations | | routed netlist |
 | clock_250k (stretch) | within 1 code | 0, mid-code inputs only (see below) | every corner | extracted |
-| dnl_stretch_max, dnl_stretch_min (stretch) | within 0.5 LSB | +0.204 LSB, -0.251 LSB | | model |
+| dnl_stretch_max, dnl_stretch_min (stretch) | within 0.5 LSB | +0.199 LSB, -0.235 LSB | | model |
 
-The run: `.ci/run` on a clean clone of commit 8781805, with an empty HOME, 1014 s on 8 cores. Both `signoff/bugle.toml` and `signoff/dac.toml` ended SIGNOFF PASS, with `signoff/pending` empty. The four planted faults were caught: `compensation_on_rep` (loop_phase_margin, 24.1 deg at ss_cold), `bit1_track_on_bit3` (model_agreement, 7.69 uA at ff_hot) and `code_before_clock9` (logic_bench, 129 failures) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Since that commit the documents and the datasheet's table generator have changed, and the error budget and the logic's runners share one ngspice runner and one run-folder helper with the model, with the same figures.
+`model_agreement` compares DAC currents: the array with every bit of a code set, `sum` forced to the balance voltage, against the model's sum of single-branch currents, which agree by construction unless the branch table or the array's wiring is wrong. `transition_agreement` compares the model with the converter: the whole converter converts 0.1 LSB either side of the model's T(k) and must land on k - 1 and then k (section "The model" below).
+
+The run: `.ci/run` on a clean clone of commit cf688d6, with an empty HOME and CI=true, 2796 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN, its one miss `node_noise` at code 249, which `signoff/pending` lists, and `signoff/dac.toml` SIGNOFF PASS (zero DRC errors, LVS match, `msb_carry` met). All five planted faults were caught: `compensation_on_rep` (loop_phase_margin, 23.9 deg at ss_cold), `bit1_track_on_bit3` (model_agreement, 7.69 uA at ff_hot), `code_before_clock9` (logic_bench, 129 failures) and `tail_on_sum` (missing_codes, code 255 missing in all 60 runs) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Of the 2796 s, the faults of `bugle.toml` took 2040 s, most of it the 60 `linearity` runs of `tail_on_sum`, which signoff runs two at a time. After that commit only documents and the datasheet's table generator changed.
 
 The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The routed logic has 1438 um2 of cells and 0.151 uW of power at the slow corner, from the flow's reports at the flow's default switching activity.
 
@@ -65,23 +69,39 @@ Inputs tried at every corner: 0, 5, 10, 20, 30, 40, 50, 100 and 200 nA; every in
 
 ### The drawn array
 
-`layout/dac.tcl` draws `dac` in Magic (`make layout`, `build/layout/dac.gds`); `signoff/dac.toml` checks it alone: DRC, LVS against the schematic, extraction, and `msb_carry` on the extracted array. In the CI run named above it gave zero DRC errors, an LVS match and `msb_carry` at -245 nA on the extracted array, and reported, without binding them to any row, `dac.area_um2` 52596 (239.4 by 219.7 um) and `dac.wiring_fF` 2187.4.
+`layout/dac.tcl` draws `dac` in Magic (`make layout`, `build/layout/dac.gds`); `signoff/dac.toml` checks it alone: DRC, LVS against the schematic, extraction, and `msb_carry` on the extracted array. In the CI run named above it gave zero DRC errors, an LVS match and `msb_carry` at -245 nA on the extracted array, and reported, without binding them to any row, `dac.area_um2` 52596 (239.4 by 219.7 um) and `dac.wiring_fF` 2547.0 (2187.4 before the `vss` mesh, most of the rise on `vbn`).
+
+The array's sources return to `vss` through a metal-4 mesh, a 3 um line over every tap strip, joined by 5 um verticals at both edges, each with a `vss` pin. A millivolt between the reference's sources and a branch's is about 0.8 uA at full scale, one LSB, and C-only extraction shows no such drop. So `make rc-check`, outside CI, runs the carry's two operating points (the MSB alone, then the rest with the dummy, `sum` at the balance voltage) and the array's current at full scale on the C-only and on the resistance-extracted array (`rc/dac_rc.toml`), and then computes the return's resistor network from the drawn geometry (`rc/network.py`). Computed, the mesh leaves at most 0.030 mV between the reference's sources and any string's at full scale, a carry shift of -1.2 nA and a full-scale shift of +8.4 nA, against 1.18 mV, -49.5 nA and +282.4 nA before it. The resistance extraction itself moves the carry by -57.8 nA at -20 C and -41.6 nA at 105 C after the mesh, because it gives the elements' own contacts 180 to 220 Ohm in some device cells and 11 Ohm in others (`doc/design_notes.rst`), so the computed network stands in and the extraction's figure is listed in `signoff/pending`.
 
 ![dac layout](doc/dac_layout.png)
 
 ### Error budget
 
-Half an LSB (390 nA) is split at the MSB carry. `make budget` (`budget/error_budget.py --noise-from-signoff`) computes each entry from the kit's model files, short ngspice runs on the `dac` schematic and the `noise` bench. Its last run, on the tree of the CI run named above, gave:
+Half an LSB (390 nA) is split at the MSB carry. `make budget` (`budget/error_budget.py --noise-from-signoff`) computes each entry from the kit's model files, short ngspice runs on the `dac` schematic and the `noise` bench, whose worst case over corners and codes it carries. Its last run, on the tree of commit cf688d6, gave:
 
 | Entry | Figure | Share |
 |---|---|---|
 | Branch mismatch, 3 sigma at -20 C | 149.6 nA | 273 nA |
 | Vds error and off-branch leakage at ff_hot | 2.0 nA | 39 nA |
 | Comparator resolution | 39 nA, held by `comparator_resolution` | 39 nA |
-| Node noise, 3 sigma | 18.2 nA (estimate, from `noise` on the extracted array) | 39 nA |
-| Total | 208.8 nA | 390 nA |
+| Node noise, 3 sigma | 44.9 nA, over its share (14.96 nA rms at ff_hot and code 249, estimate from `noise` on the extracted array) | 39 nA |
+| Total | 235.5 nA | 390 nA |
+
+The noise entry is over its share, so `make budget` exits 1, while the total stays within half an LSB.
 
 The kit's threshold-mismatch coefficient for `nfet_01v8` is 3.356 mV um (3.284 mV um at 15 x 11 um), and gm/Id of an element at 12.5 uA is 7.9 per volt at -20 C. The least element area that meets the mismatch share is 49.5 um2, against the 165 um2 used. The Vds entry comes from the MSB's output resistance and the off-branch leakage at ff_hot; it does not hold the temperature-dependent part of the carry that the crossings showed (-66 nA at -20 C, +121 nA at 105 C without mismatch), which the rows `msb_carry` and `msb_carry_hot` judge with mismatch instead.
+
+### Node noise at full scale
+
+The reference unit's noise moves `vbn` and with it every branch that is on, so the input-referred noise at `sum` grows with the trial current. The `noise` bench therefore runs at the last decision of two inputs, code 128 (100.391 uA) and code 249 (194.922 uA), read at `x`, from 100 Hz to 1/(2 t_flip) of its corner (295, 196 and 395 kHz at tt, ss_cold and ff_hot), and prints each source's share. These are estimates from `.noise`, since ngspice's devices are silent in transient. From `signoff sim` of the bench at each corner on the tree of commit c2e086b, in nA rms (the CI run named above gave the same totals, 14.96 nA at worst):
+
+| Corner | Code 128 | Code 249 | Reference unit at 249 | Bench replica at 249 | Branches and rest at 249 |
+|---|---|---|---|---|---|
+| tt | 7.42 | 13.57 | 12.18 | 4.03 | 3.35 |
+| ss_cold | 6.23 | 11.39 | 10.36 | 3.53 | 2.74 |
+| ff_hot | 8.18 | 14.96 | 13.07 | 4.39 | 3.84 |
+
+`node_noise` (at most 13 nA) is missed at code 249 at tt and ff_hot, and stands in `signoff/pending` with its best figure. The same reference loop that passes the reference unit's noise to `vbn` restores `vbn` after each branch turns on, so the three attempts that slowed it in the bias cell met the noise only by slowing `decision_time` past 7.3 us at ss_cold. The fix at the cause is a quieter reference unit: an estimate with two units at 25 uA gives 11.77 nA at ff_hot, and needs the array's centre redrawn and a 1:2 mirror of the reference current in the bias cell (`doc/design_notes.rst`).
 
 ### The model
 
@@ -131,10 +151,10 @@ The branch table (strings, series depth, element size) lives in `model/branches.
 
 | Cell | Form | Contents |
 |---|---|---|
-| `dac` | xschem, `xschem/dac.sch`; drawn by `layout/dac.tcl` | Reference unit (two strings of two 15 x 11 um elements), bits 7 to 4 as 8, 4, 2 and 1 such units, bits 3 to 0 as series stacks of 2, 4, 8 and 16 elements, a 16-element dummy stack, one cascode per branch sized to its current, starved gate-switch drivers, edge dummies |
-| `bias` | xschem, `xschem/bias.sch` | Wide-swing cascode bias `vcn`, an lvt follower that buffers the gate line `vbn` from the reference drain, MIM decoupling, the OTA bias current |
-| `isolation` | xschem, `xschem/isolation.sch` | Folded-cascode OTA with an NMOS input pair, MPC (`pfet_01v8_lvt`, 800 / 2 um), 5.4 pF of MIM compensation |
-| `comparator` | xschem, `xschem/comparator.sch` | lvt inverter with a Miller capacitor, lvt NMOS and PMOS followers onto `sum`, second lvt inverter |
+| `dac` | xschem, `xschem/dac.sch`; drawn by `layout/dac.tcl` | Reference unit (two strings of two 15 x 11 um elements), bits 7 to 4 as 8, 4, 2 and 1 such units, bits 3 to 0 as series stacks of 2, 4, 8 and 16 elements, a 16-element dummy stack, one cascode per branch sized to its current, starved gate-switch drivers, edge dummies, a metal-4 `vss` mesh with pins at both edges |
+| `bias` | xschem, `xschem/bias.sch` | Wide-swing cascode bias `vcn`, an lvt follower that buffers the gate line `vbn` from the reference drain, MIM decoupling, the OTA bias current, estimated wire loads on its longer nets |
+| `isolation` | xschem, `xschem/isolation.sch` | Folded-cascode OTA with an NMOS input pair, MPC (`pfet_01v8_lvt`, 800 / 2 um), 5.4 pF of MIM compensation, estimated wire loads on its longer nets |
+| `comparator` | xschem, `xschem/comparator.sch` | lvt inverter with a Miller capacitor, lvt NMOS and PMOS followers onto `sum`, second lvt inverter, estimated wire loads on `x` and `sum` |
 | `bugle_wiring` | SPICE, `spice/wiring.spice` | Estimated loads of the wiring between blocks, which is not drawn: 47 fF on `sum` (MPC's drain bus to the array, 200 um, and on to the comparator, 300 um) and 28 fF on each of `vbn` and `vcn` (300 um from the bias cell), metal 2 at 1 um width |
 | `bugle_core` | SPICE, `spice/bugle_core.spice` | The four leaves and the wiring cell wired together |
 | `sar` | SystemVerilog, `rtl/sar.sv` | SAR register, code register and `valid`, with a one-vector wrapper `rtl/sar_cosim.sv` for ngspice's d_cosim through Verilator |
@@ -172,7 +192,8 @@ Other targets, not part of CI:
 - `make transitions` runs the model at tt without mismatch and writes `rtl/transitions_tt.txt` for the SAR logic's testbench.
 - `make plots` makes the datasheet's plots and tables (see `doc/doc.mk`).
 - `make -j 3 crossings` runs the crossings of the specification's ranges that CI does not run, and `make crossings-table` writes their results table, `doc/crossings_results.rst`.
-- `make budget` runs the error budget.
+- `make budget` runs the error budget. It exits 1 while an entry is over its share, as the node noise is now.
+- `make rc-check` runs the resistance check of the array's `vss` return (about 8 minutes with `RC_BENCHES="rc bits"`, which adds each branch alone).
 - `make isolation-characterization` runs the isolation cell's own characterization deck (`tests/cases/isolation_loop.sp`, tt only).
 
 ## Documents
