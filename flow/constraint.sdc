@@ -1,13 +1,13 @@
-# SAR logic at 100 kHz
+# SAR logic at 250 kHz, which covers 100 kHz
 current_design sar
 
-set clock_period 10000
+set clock_period 4000
 create_clock -name clk -period $clock_period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
 # Comparator decision
-# cmp moves only after trial does, and the analog side leaves 7.5 us for the decision.
-set_input_delay -clock clk -max 7500 [get_ports cmp]
+# cmp moves only after trial does, and the analog side takes 3 us of the 4 us bit for the decision.
+set_input_delay -clock clk -max 3000 [get_ports cmp]
 set_input_delay -clock clk -min 100 [get_ports cmp]
 
 # Reset release

@@ -3,10 +3,16 @@
 
 module sar_tb;
 
-  localparam real CLOCK_PERIOD_NS = 10000.0;
-  localparam real CMP_DELAY_NS    = 2000.0;
+  localparam real PERIOD_100K_NS  = 10000.0;
+  localparam real PERIOD_250K_NS  = 4000.0;
   localparam int  CLOCKS_PER_CODE = 10;
 
+  // Comparator decision after each change of trial or input, the same at both clocks. The
+  // decision_time that the resolve bench gives at ss_cold must stay below it, since 3 us is what
+  // the analog side has of a 4 us bit.
+  parameter real CMP_DELAY_NS = 3000.0;
+
+  real        clock_period_ns = PERIOD_100K_NS;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cmp;
@@ -20,6 +26,7 @@ module sar_tb;
 
   int         failures = 0;
   int         conversions = 0;
+  string      part = "";
   logic [7:0] last_code = 8'd0;
 
   sar dut (
@@ -31,7 +38,7 @@ module sar_tb;
     .valid (valid)
   );
 
-  always #(CLOCK_PERIOD_NS / 2.0) clk = ~clk;
+  always #(clock_period_ns / 2.0) clk = ~clk;
 
   // Comparator with a transport delay after every change of trial or input
   always @(trial or iin_na) begin
@@ -102,7 +109,7 @@ module sar_tb;
 
   function automatic void fail(input string message);
     failures++;
-    $display("FAIL at %0d ns: %s", $time, message);
+    $display("FAIL at %0d ns, %s: %s", $time, part, message);
   endfunction
 
   // Trial register after clock edge edge_count of a conversion, from the one before it: edge 1
@@ -145,17 +152,23 @@ module sar_tb;
     last_code = code;
   endtask
 
-  initial begin
-    string path;
+  // Whole sequence at one clock, from a power-on reset
+  task automatic run_part(input string name, input real period_ns);
+    int failures_before;
+    int conversions_before;
 
-    rst_n = 1'b0;
-    if (!$value$plusargs("transitions=%s", path)) read_error("no +transitions=PATH given");
-    read_transitions(path);
+    part = name;
+    failures_before = failures;
+    conversions_before = conversions;
+    $display("%s part: clock period %0.0f ns, comparator delay %0.0f ns", name, period_ns, CMP_DELAY_NS);
 
     // Power-on reset, released between edges
+    rst_n = 1'b0;
+    clock_period_ns = period_ns;
     iin_na = middle_of_code(0);
+    last_code = 8'd0;
     repeat (2) @(negedge clk);
-    #(CLOCK_PERIOD_NS / 10.0) rst_n = 1'b1;
+    #(clock_period_ns / 10.0) rst_n = 1'b1;
 
     // Every code at the middle of its step
     for (int k = 0; k <= 255; k++) begin
@@ -171,17 +184,31 @@ module sar_tb;
 
     // Reset in mid-conversion, held across one edge and released between edges
     run_edges(5, middle_of_code(100));
-    #(CLOCK_PERIOD_NS / 4.0) rst_n = 1'b0;
+    #(clock_period_ns / 4.0) rst_n = 1'b0;
     iin_na = middle_of_code(173);
-    #(CLOCK_PERIOD_NS / 100.0);
+    #(clock_period_ns / 100.0);
     if (trial !== 8'd0 || code !== 8'd0 || valid !== 1'b0)
       fail($sformatf("in reset: trial %0d, code %0d, valid %b", trial, code, valid));
     @(negedge clk);
-    #(CLOCK_PERIOD_NS / 10.0) rst_n = 1'b1;
+    #(clock_period_ns / 10.0) rst_n = 1'b1;
     last_code = 8'd0;
 
     convert(middle_of_code(173), 173);
     convert(middle_of_code(86), 86);
+
+    $display("%s part: %0d conversions checked, %0d failures", name,
+             conversions - conversions_before, failures - failures_before);
+  endtask
+
+  initial begin
+    string path;
+
+    rst_n = 1'b0;
+    if (!$value$plusargs("transitions=%s", path)) read_error("no +transitions=PATH given");
+    read_transitions(path);
+
+    run_part("100 kHz", PERIOD_100K_NS);
+    run_part("250 kHz", PERIOD_250K_NS);
 
     $display("conversions checked: %0d", conversions);
     $display("failures = %0d", failures);

@@ -41,6 +41,11 @@ def figure(log, name):
     return int(values[-1]) if values else None
 
 
+def parts(log):
+    found = re.findall(r"^(\d+) kHz part: (\d+) conversions checked, (\d+) failures\s*$", log, re.M)
+    return {int(clock): (int(conversions), int(failures)) for clock, conversions, failures in found}
+
+
 def project_copy(tmp_path):
     copy = tmp_path / "project"
     (copy / "rtl").mkdir(parents=True)
@@ -53,7 +58,10 @@ def test_bench_passes_on_ideal_transitions(tmp_path):
     transitions = write_transitions(tmp_path / "ideal.txt", ideal())
     result, log = run(ROOT / "rtl" / "logic.sh", tmp_path / "run", transitions)
     assert result.returncode == 0, log
-    assert "conversions checked: 261" in log
+    assert "100 kHz part: clock period 10000 ns, comparator delay 3000 ns" in log
+    assert "250 kHz part: clock period 4000 ns, comparator delay 3000 ns" in log
+    assert parts(log) == {100: (261, 0), 250: (261, 0)}, log
+    assert "conversions checked: 522" in log
     assert figure(log, "failures") == 0, log
 
 
@@ -107,8 +115,29 @@ def test_planted_fault_gives_failures(tmp_path):
 
     result, log = run(copy / "rtl" / "logic.sh", tmp_path / "run", transitions, cwd=copy)
     assert result.returncode == 0, log
-    # Every even code reads one higher: 128 in the sweep and code 86 after the reset
-    assert figure(log, "failures") == 129, log
+    # Every even code reads one higher at each clock: 128 in the sweep and code 86 after the reset
+    assert parts(log) == {100: (261, 129), 250: (261, 129)}, log
+    assert figure(log, "failures") == 258, log
+
+
+# A decision that outlasts the 4 us bit must fail the 250 kHz part alone
+@pytest.mark.parametrize("delay_ns, fails_250k", [(3900.0, False), (4100.0, True), (4960.0, True)])
+def test_decision_longer_than_the_bit_fails_at_250k(tmp_path, delay_ns, fails_250k):
+    copy = project_copy(tmp_path)
+    bench = copy / "rtl" / "sar_tb.sv"
+    text, count = re.subn(r"parameter real CMP_DELAY_NS = [0-9.]+;",
+                          f"parameter real CMP_DELAY_NS = {delay_ns};", bench.read_text())
+    assert count == 1
+    bench.write_text(text)
+    transitions = write_transitions(tmp_path / "ideal.txt", ideal())
+
+    result, log = run(copy / "rtl" / "logic.sh", tmp_path / "run", transitions, cwd=copy)
+    assert result.returncode == 0, log
+    assert f"250 kHz part: clock period 4000 ns, comparator delay {delay_ns:.0f} ns" in log
+    counts = parts(log)
+    assert counts[100] == (261, 0), log
+    assert (counts[250][1] > 0) == fails_250k, log
+    assert figure(log, "failures") == counts[250][1], log
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -146,7 +175,8 @@ def test_bench_catches_a_trial_left_uncleared_at_clock_0(tmp_path):
     assert result.returncode == 0, log
     # Codes still come out right, since clock 1 loads 0x80 whole, so only the trial check sees it:
     # once at clock 0 of every conversion that follows a non-zero trial (all but those of codes 0
-    # and 1 and the first after the reset, and once in the conversion cut by the reset)
+    # and 1 and the first after the reset, and once in the conversion cut by the reset), at each clock
     fails = [line for line in log.splitlines() if line.startswith("FAIL")]
     assert all("after clock edge 1," in line for line in fails), log
-    assert figure(log, "failures") == 259, log
+    assert parts(log) == {100: (261, 259), 250: (261, 259)}, log
+    assert figure(log, "failures") == 518, log
