@@ -20,15 +20,17 @@ vb0 b0 0 0
 xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd 0 iref refg vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota gate isolation
-xcomparator vdd 0 sum x fg cmp comparator
+xcomparator vdd 0 sum x in cmp comparator
 xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
 * loop breaks: series voltage and shunt current injection, closed at DC
 vota_break gate ota dc 0 ac 0
 iota_break 0 ota dc 0 ac 0
-vcmp_break fg x dc 0 ac 0
-icmp_break 0 x dc 0 ac 0
+* The comparator's loop breaks at the first inverter's gate, ahead of the level shift, so both
+* followers and the Miller capacitor lie inside it.
+vcmp_break in sum dc 0 ac 0
+icmp_break 0 sum dc 0 ac 0
 vref_break refg iref dc 0 ac 0
 iref_break 0 iref dc 0 ac 0
 vpar_iin par_iin 0 {iin}
@@ -76,8 +78,8 @@ foreach code $codes
 
   * each loop in turn: voltage injection, then current injection, then Middlebrook's combination
   set loops = ( ota cmp ref )
-  set drivers = ( ota x iref )
-  set loads = ( gate fg refg )
+  set drivers = ( ota sum iref )
+  set loads = ( gate in refg )
   set figures = ( pm_deg comp_pm_deg ref_pm_deg )
   foreach index 1 2 3
     set loop = $loops[$index]

@@ -20,7 +20,7 @@ vb0 b0 0 0
 xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd 0 iref iref vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota ota isolation
-xcomparator vdd 0 sum x x cmp comparator
+xcomparator vdd 0 sum x sum cmp comparator
 xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
@@ -56,25 +56,32 @@ echo "code = $&code"
 
 * Noise band: the comparator decides within its flip time, so the band ends at 1 / (2 t_flip).
 * t_flip is resolve.flip_us (comparator_resolution, the longest of its four cases) from
-* signoff sim signoff/bugle.toml resolve --corner X --samples 0 on the tree of commit cbf9058:
-* 1.693 us at tt (1.8 V), 2.549 us at ss_cold (1.7 V), 1.267 us at ff_hot (1.9 V).
-let flip = 1.693e-6
+* signoff sim signoff/bugle.toml resolve --corner X --samples 0 with the comparator's level shift in:
+* 1.597 us at tt (1.8 V), 1.978 us at ss_cold (1.7 V), 1.215 us at ff_hot (1.9 V).
+let flip = 1.597e-6
 if supply < 1.75
-  let flip = 2.549e-6
+  let flip = 1.978e-6
 end
 if supply > 1.85
-  let flip = 1.267e-6
+  let flip = 1.215e-6
 end
 let band = 1 / (2 * flip)
 let band_khz = band / 1e3
 echo "band_khz = $&band_khz"
-set band = "$&band"
+
+* A decade sweep ends on its last point at or below the stop frequency, up to 12 % short of the band
+* at 20 points a decade, so the sweep starts just below 100 Hz where the band edge is a point.
+let points = ceil(20 * log10(band / 100))
+let start = band / 10 ^ (points / 20)
+let stop = band * 1.000001
+set start = "$&start"
+set stop = "$&stop"
 
 * The noise is read at x, where the decision is taken, and not at sum. At a clamp sum sits inside
 * the follower loop, which lowers the input impedance by the loop gain, so a source inside the
 * comparator would be referred to the input that many times too large. Sources at sum refer alike
 * either way.
-noise v(x) itest dec 20 100 $band 1
+noise v(x) itest dec 20 $start $stop 1
 set open = $curplot
 let in_rms_na = inoise_total * 1e9
 echo "in_rms_na = $&in_rms_na"
@@ -86,7 +93,7 @@ let vbn_follower_na = 1e9 * inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_l
 let vbn_sinks_na = 1e9 * sqrt("inoise_total.m.xbias.xmsk[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmsk[1].msky130_fd_pr__nfet_01v8" ^ 2)
 let gate_capacitor_na = 1e9 * sqrt("inoise_total.m.xbias.xmcf[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[1].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[2].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[3].msky130_fd_pr__nfet_01v8" ^ 2)
 let cascode_bias_na = 1e9 * sqrt(inoise_total.m.xbias.xmpb.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmnb.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpc.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmcg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmbg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpo.msky130_fd_pr__pfet_01v8 ^ 2)
-let comparator_inverter_na = 1e9 * sqrt(inoise_total.m.xcomparator.xmni.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmpi.msky130_fd_pr__pfet_01v8_lvt ^ 2)
+let comparator_inverter_na = 1e9 * sqrt(inoise_total.m.xcomparator.xmni.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmpi.msky130_fd_pr__pfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmls.msky130_fd_pr__pfet_01v8_lvt ^ 2)
 let comparator_followers_na = 1e9 * sqrt(inoise_total.m.xcomparator.xmfn.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmfp.msky130_fd_pr__pfet_01v8_lvt ^ 2)
 let mpc_na = 1e9 * inoise_total.m.xisolation.xmpc.msky130_fd_pr__pfet_01v8_lvt
 let ota_na = 1e9 * sqrt(inoise_total.m.xisolation.xm1.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xm2.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmn3.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmn4.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmn5.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmn6.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmn7.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmnb.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmns1.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmns2.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmnt1.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmnt2.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp1a.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp1b.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp2a.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp2b.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp3.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp4.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp5.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmp6.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmpb1.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmpb2.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xisolation.xmpd.msky130_fd_pr__pfet_01v8 ^ 2)
@@ -94,7 +101,7 @@ let bench_replica_na = 1e9 * sqrt(inoise_total.m.xinput.xreplica.msky130_fd_pr__
 
 * the same with the reference drain held
 alter chold c = 1
-noise v(x) itest dec 20 100 $band 1
+noise v(x) itest dec 20 $start $stop 1
 set held = $curplot
 let held_total_na = 1e9 * inoise_total
 let held_follower_na = 1e9 * inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_lvt

@@ -18,7 +18,7 @@ rtrim vsense rep 10g
 xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd 0 iref iref vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota ota isolation
-xcomparator vdd 0 sum x x cmp comparator
+xcomparator vdd 0 sum x sum cmp comparator
 xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
@@ -42,7 +42,7 @@ rd0 d0 b0 2k
 
 * trial current: a second array and bias held at the balance voltage of an idle comparator
 * The copy draws its own mismatch, so this bench holds only at corners, not with samples.
-xidle vdd 0 balance xidle xidle cmpidle comparator
+xidle vdd 0 balance xidle balance cmpidle comparator
 ccmpidle cmpidle 0 5f
 ehold held 0 balance 0 1
 iref_copy vdd iref_copy 12.5u

@@ -37,12 +37,13 @@ LOWER_CLAMP_CODE = 128
 # Node noise at the last decisions of codes 128 and 249, for the fit of the reference unit's share
 NOISE_CODES = (128, 249)
 
-# The noise band ends at 1/(2 t_flip), as in the noise bench (295, 196 and 395 kHz). t_flip is the
+# The noise band ends at 1/(2 t_flip), as in the noise bench (313, 253 and 412 kHz). t_flip is the
 # longest flip of comparator_resolution (resolve.flip_us) from signoff sim of the resolve bench at
-# each corner without mismatch, on the tree of commit cbf9058.
-FLIP_TIME = {"tt": 1.693e-6, "ss_cold": 2.549e-6, "ff_hot": 1.267e-6}
+# each corner without mismatch, with the comparator's level shift in.
+FLIP_TIME = {"tt": 1.597e-6, "ss_cold": 1.978e-6, "ff_hot": 1.215e-6}
 NOISE_BAND = {corner: 1 / (2 * flip) for corner, flip in FLIP_TIME.items()}
 NOISE_LOW = 100
+NOISE_POINTS = 20
 
 # While sum is held, an input keeps the isolation cell's loop out of the rails, which would
 # cost every operating point a gmin stepping; it flows into the holding source, not the array.
@@ -78,7 +79,7 @@ xdac vdd 0 iref vbn vcn array b7 b6 b5 b4 b3 b2 b1 b0 bd dac
 varray sum array 0
 xbias vdd 0 iref iref vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota ota isolation
-xcomparator vdd 0 sum x x cmp comparator
+xcomparator vdd 0 sum x sum cmp comparator
 xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
@@ -203,9 +204,13 @@ def threshold_lines(name, previous, trial, trial_current, clamp, span=SEARCH_SPA
 def noise_lines(code, trial_current, band):
     # the trial code with 0.39 uA in excess, as at the last decision of a mid-code input; read at
     # x, where the decision is taken
+    # A decade sweep ends on its last point at or below the stop frequency, so it starts just
+    # below NOISE_LOW where the band edge is a point.
+    points = math.ceil(NOISE_POINTS * math.log10(band / NOISE_LOW))
+    start = band / 10 ** (points / NOISE_POINTS)
     return [f"* node noise at code {code}"] + set_state(code, code, input_current=trial_current + 0.5 * IDEAL_LSB) + [
         "op",
-        f"noise v(x) itest dec 20 {NOISE_LOW} {band:g} 1",
+        f"noise v(x) itest dec {NOISE_POINTS} {start:.9g} {band * 1.000001:.9g} 1",
         "setplot noise2",
         f"let noise{code}_a = inoise_total",
         f"print noise{code}_a",

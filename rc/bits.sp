@@ -16,7 +16,7 @@ iref vdd iref 12.5u
 rref vdd iref 100meg
 
 * comparator with no input current sets the balance voltage
-xbalance vdd 0 sumref xref xref cmpref comparator
+xbalance vdd 0 sumref xref sumref cmpref comparator
 ccmpref cmpref 0 5f
 
 * array held at that voltage

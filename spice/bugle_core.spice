@@ -5,6 +5,6 @@
 xdac vdd vss iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 bd dac
 xbias vdd vss iref iref vbn vcn ibota bias
 xisolation vdd vss vref rep sum ibota ota ota isolation
-xcomparator vdd vss sum x x cmp comparator
+xcomparator vdd vss sum x sum cmp comparator
 xwiring vss sum vbn vcn bugle_wiring
 .ends

@@ -31,7 +31,7 @@ vdd_comparator vdd vdd_comparator 0
 xdac vdd_dac 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd_bias 0 iref iref vbn vcn ibota bias
 xisolation vdd_isolation 0 vref rep sum ibota ota ota isolation
-xcomparator vdd_comparator 0 sum x x cmp comparator
+xcomparator vdd_comparator 0 sum x sum cmp comparator
 xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 

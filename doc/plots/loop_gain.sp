@@ -20,7 +20,7 @@ vb0 b0 0 0
 xdac vdd 0 iref vbn vcn sum b7 b6 b5 b4 b3 b2 b1 b0 0 dac
 xbias vdd 0 iref iref vbn vcn ibota bias
 xisolation vdd 0 vref rep sum ibota ota gate isolation
-xcomparator vdd 0 sum x x cmp comparator
+xcomparator vdd 0 sum x sum cmp comparator
 xwiring 0 sum vbn vcn bugle_wiring
 ccmp cmp 0 5f
 
