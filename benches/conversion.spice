@@ -1,4 +1,5 @@
-* Two conversions with the SAR logic, clock period tclk; shared by convert, convert_fast and recovery
+* Two conversions with the SAR logic, the first at clock period tclk and the second at tclk_second;
+* shared by convert, convert_fast, recovery and the transition and edges benches
 .include input_replica.spice
 .include ../spice/bugle_core.spice
 .param t0=20u ramp=10u tstep={t0 + step_clock * tclk}
@@ -28,7 +29,9 @@ xcore vdd 0 iref vref rep b7 b6 b5 b4 b3 b2 b1 b0 0 cmp bugle_core
 ccmp cmp 0 5f
 
 * SAR logic
-vclk clk_raw 0 pulse(0 {vdd} {t0 + 0.5 * tclk} 2n 2n {0.5 * tclk} {tclk})
+* ten clocks of the first conversion, then the second conversion's clock, in series
+vclk clk_raw clk_second pulse(0 {vdd} {t0 + 0.5 * tclk} 2n 2n {0.5 * tclk} {tclk} 10)
+vclk_second clk_second 0 pulse(0 {vdd} {t0 + 10 * tclk + 0.5 * tclk_second} 2n 2n {0.5 * tclk_second} {tclk_second})
 rclk clk_raw clk 100
 vrst rst_raw 0 pwl(0 0 {t0} 0 {t0 + 2n} {vdd})
 rrst rst_raw rst 100
@@ -57,6 +60,7 @@ bcode code 0 v = (v(c7) > 0.9 ? 128 : 0) + (v(c6) > 0.9 ? 64 : 0) + (v(c5) > 0.9
 bdrift drift 0 v = 1000 * (v(rep) - v(vref))
 vpar_iin par_iin 0 {iin}
 vpar_tclk par_tclk 0 {tclk}
+vpar_tclk_second par_tclk_second 0 {tclk_second}
 vpar_t0 par_t0 0 {t0}
 vpar_tstep par_tstep 0 {tstep}
 vpar_level par_level 0 {level_before}
@@ -65,13 +69,14 @@ vpar_level par_level 0 {level_before}
 * 4 us bit at 250 kHz); the truncation-error
 * control still takes small steps at every clock edge and decision. At tt and 100.391 uA a run with
 * 10 ns steps gave the same codes, supply current and input error, and rep within 1 uV, in twice the time.
-.tran 10n {t0 + 20.3 * tclk} 0 50n
+.tran 10n {t0 + 10 * tclk + 10.3 * tclk_second} 0 50n
 
 .control
 set num_threads=1
-save v(code) v(drift) i(vsup) i(v.xinput.vprobe) v(par_iin) v(par_tclk) v(par_t0) v(par_tstep) v(par_level)
+save v(code) v(drift) i(vsup) i(v.xinput.vprobe) v(par_iin) v(par_tclk) v(par_tclk_second) v(par_t0) v(par_tstep) v(par_level)
 run
 let tclk = v(par_tclk)[0]
+let tclk_second = v(par_tclk_second)[0]
 let t0 = v(par_t0)[0]
 let tstep = v(par_tstep)[0]
 
@@ -91,13 +96,13 @@ if load <= tstep
   let intended_first = v(par_iin)[0] * v(par_level)[0]
 end
 let start = t0 + 10 * tclk
-let stop = t0 + 20 * tclk
+let stop = start + 10 * tclk_second
 meas tran code_second find v(code) at=$&stop
 meas tran drift_max_second max v(drift) from=$&start to=$&stop
 meas tran drift_min_second min v(drift) from=$&start to=$&stop
 meas tran idd_second avg i(vsup) from=$&start to=$&stop
-let clear = start + 0.5 * tclk
-let load = start + 9.5 * tclk
+let clear = start + 0.5 * tclk_second
+let load = start + 9.5 * tclk_second
 meas tran delivered_second avg i(v.xinput.vprobe) from=$&clear to=$&load
 let intended_second = v(par_iin)[0]
 if load <= tstep

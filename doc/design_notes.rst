@@ -695,3 +695,244 @@ Fix
    Every via tile of the mesh is now at least 0.34 um tall, and the log of each
    ``make layout`` is checked for feedback entries (none now). The layout rule
    should fail on "problems occurred" in the log.
+
+Where a decision's time goes at 250 kHz
+---------------------------------------
+
+Symptom
+   A 39 nA decision after a trial-code edge took 4.96 us at ss_cold and 4.12 us
+   at tt (``decision_us`` of the ``resolve`` bench, extracted array, no
+   mismatch, run before any change for the 250 kHz clock), longer than the
+   4 us bit of a 250 kHz clock. The comparator alone, on the same 39 nA with
+   the code held, flips in 2.55 us at ss_cold and 1.69 us at tt
+   (``flip_us``).
+
+Cause
+   The worst case steps from code 0 to code 128 with the input 39 nA below
+   the trial current. A copy of the bench deck with a probe in the array's
+   ``sum`` lead splits it at ss_cold (extracted array, no mismatch):
+
+   - 0 to 0.3 us after the edge: the MSB's driver charges its cascode's gate
+     from ``vcn``, which dips 15.0 mV (20.0 mV at tt, 26.1 mV at ff_hot).
+   - 0.3 to 0.75 us: the MSB's current rises and its 32 lower elements' drains
+     rise from ``vss`` to their operating point. The elements go from triode at
+     zero Vds into saturation and give up about 3.1 pC of gate charge onto
+     ``vbn``, which rises 9.8 mV. The array current overshoots to 117.1 uA at
+     0.75 us. ``cmp`` falls, on the right side.
+   - 0.75 to 2.9 us: the follower pulls ``vbn`` back, but the reference unit
+     has seen the rise as well and its loop has pulled the reference drain
+     down, so ``vbn`` undershoots by 3.9 mV. The array falls to 96.9 uA at
+     1.14 us, below the input, and ``sum`` goes back to the upper clamp. The
+     reference loop (crossover 300 kHz at ss_cold) then brings the array
+     within 200 nA of its final 100.016 uA at 2.39 us and within 39 nA at
+     2.87 us.
+   - 2.9 to 4.97 us: the flip. 39 nA into the Miller capacitor (about
+     0.13 pF) moves ``x`` at 0.25 to 0.3 V/us, from 0.31 V to the second
+     inverter's trip near 0.84 V. The upper clamp holds ``x`` at 0.12 V and
+     the lower at 1.33 V.
+
+   So about 2.9 us is array settling, set by the MSB's own gate charge on
+   ``vbn`` and the reference loop's answer to it, and about 2.1 us is the slew
+   of ``x`` across the followers' dead zone. tt and ff_hot show the same
+   pattern (within 39 nA at 2.69 and 2.97 us). The ``vcn`` dip plays no part
+   (next note).
+
+Fix
+   Not found yet for the settling (next note). The dead zone is narrowed only
+   as far as the decision needs.
+
+The array's settling after a trial-code edge
+--------------------------------------------
+
+Symptom
+   From code 0 to code 128 with the input 39 nA below the trial current, the
+   array current overshoots by 17 to 26 uA, then falls 3.2 to 3.4 uA below its
+   final value, to the wrong side of the input, and is within 39 nA of its
+   final value only 2.7 to 3.0 us after the edge. Only then can the comparator
+   start its flip.
+
+Cause
+   It is the MSB's own gate charge, not the ``vcn`` dip. Copies of the
+   ``resolve`` deck of ss_cold with a probe in the array's ``sum`` lead, case
+   code 0 to 128, on the extracted array, were run each with one change:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change in the deck
+        - ``vbn`` rise
+        - Undershoot
+        - Within 39 nA
+        - ``decision_us``
+      * - None
+        - 9.8 mV
+        - 3.15 uA
+        - 2.87 us
+        - 4.97 us
+      * - The array's ``vcn`` from a fixed source at its DC
+        - 10.2 mV
+        - 3.20 uA
+        - over 9 us
+        - 4.98 us
+      * - The reference's cascode gate through 1 MOhm and 10 pF
+        - 9.8 mV
+        - 3.20 uA
+        - 2.92 us
+        - 4.85 us
+      * - The reference's cascode gate through 200 kOhm and 2 pF
+        - 9.8 mV
+        - 3.15 uA
+        - 2.65 us
+        - 4.80 us
+      * - The MSB's 32 lower elements' gates on a fixed source at the DC of
+          ``vbn``, every other gate on ``vbn``
+        - 0.24 mV
+        - 22 nA
+        - 1.04 us
+        - 0.77 us
+
+   With the ``vcn`` dip taken away, the kick on ``vbn`` is unchanged. With only
+   the MSB's lower gates held, it is gone, and the source that holds them
+   delivers 3.1 pC, which is the gate charge that those elements give up as
+   their drains rise into saturation. The reference unit sits on the same
+   ``vbn`` and its loop answers the kick, which gives the undershoot and the
+   slow tail. The ``vcn`` dip does no harm because it reaches the reference's
+   cascode and the branches' cascodes alike. At ss_cold and code 128 (operating
+   points with ``sum`` at 0.84 V), 1 mV lower on the reference's cascode gate
+   alone gives +3.4 nA, 1 mV lower on the branches' cascode gates alone gives
+   -3.5 nA, and both together -0.1 nA. A filter on the reference's cascode
+   gate therefore turns the common dip into a difference of about 3.5 nA per
+   mV, up to 50 to 90 nA while ``vcn`` recovers.
+
+   The same filter in ``xschem/dac.sch`` with the kit's devices (one
+   ``res_high_po``, 0.35 by 1070 um, about 1 MOhm, and four 35 by 35 um
+   ``cap_mim_m3_1``, about 10 pF) gave, with ``signoff sim`` of ``resolve``
+   on the schematic at each corner (``--schematic --samples 0``, tree of commit
+   cbcb268) and the probed copy for case code 0 to 128:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Overshoot, before / with the filter
+        - Undershoot
+        - Within 200 nA
+        - Within 39 nA
+        - ``decision_time`` (worst case)
+      * - ss_cold
+        - 17.25 / 17.30 uA at 0.70 us
+        - 3.11 / 3.15 uA at 1.20 us
+        - 2.32 / 2.34 us
+        - 2.65 / 2.70 us
+        - 4.92 / 4.89 us
+      * - tt
+        - 21.33 / 21.40 uA at 0.43 us
+        - 3.28 / 3.29 uA at 1.03 us
+        - 2.31 / 2.30 us
+        - 2.81 / 2.74 us
+        - 4.08 / 4.08 us
+      * - ff_hot
+        - 26.92 / 26.94 uA at 0.30 us
+        - 3.36 / 3.39 uA at 0.98 us
+        - 2.46 / 2.49 us
+        - 2.98 / 3.00 us
+        - 4.03 / 4.03 us
+
+   Times are after the edge. At tt and ff_hot the worst ``decision_time`` is
+   the step from code 14 to 13 (4.08 and 4.03 us); code 0 to 128 gives 4.02
+   and 3.45 us there.
+
+   For the record, the extracted array before any change (``signoff sim
+   signoff/bugle.toml resolve --corner CORNER --samples 0``, tree of commit
+   cbcb268, and the probed copy) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``vcn`` dip
+        - ``vbn`` rise
+        - Overshoot
+        - Undershoot
+        - Within 200 nA
+        - Within 39 nA
+        - ``decision_time``
+      * - ss_cold
+        - 15.0 mV
+        - 9.8 mV
+        - 17.13 uA at 0.75 us
+        - 3.15 uA at 1.14 us
+        - 2.39 us
+        - 2.87 us
+        - 4.96 us (code 0 to 128)
+      * - tt
+        - 20.0 mV
+        - 15.6 mV
+        - 20.97 uA at 0.46 us
+        - 3.23 uA at 1.05 us
+        - 2.31 us
+        - 2.69 us
+        - 4.12 us (code 14 to 13), 4.04 us (code 0 to 128)
+      * - ff_hot
+        - 26.1 mV
+        - 23.2 mV
+        - 26.17 uA at 0.32 us
+        - 3.34 uA at 1.00 us
+        - 2.47 us
+        - 2.97 us
+        - 4.08 us (code 14 to 13), 3.46 us (code 0 to 128)
+
+Fix
+   None landed. The filter was not adopted, since it moves no figure and
+   would add about 4900 um2 of MIM, and the poly, to the array. What the kick needs
+   is a ``vbn`` that the MSB's gate charge cannot move, seen by the reference
+   unit as well. In the same probed decks, the gate line driven through 30 Ohm
+   from the follower's source by an ideal unity buffer (the follower and its
+   sinks kept) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``vbn`` rise
+        - Undershoot
+        - Within 39 nA
+        - ``decision_us``, code 0 to 128
+      * - ss_cold
+        - 0.39 mV
+        - 22 nA
+        - 1.05 us
+        - 0.77 us
+      * - tt
+        - 0.63 mV
+        - 10 nA
+        - 0.74 us
+        - 0.45 us
+      * - ff_hot
+        - 0.96 mV
+        - 1 nA
+        - 0.58 us
+        - 0.28 us
+
+   At 100 Ohm (ss_cold) the undershoot is still 136 nA and the array is
+   within 39 nA only at 1.77 us. With the filter added to that buffer, the
+   undershoot grew to 167 nA and the time to within 20 nA from 2.1 to 6.6 us,
+   which is the difference between the dips that the filter makes. A driver
+   of about 30 Ohm up to a few MHz, into the gate line's 150 pF or so of
+   element gates, is a redesign of the bias cell's ``vbn`` buffer (with its
+   noise, phase margin and supply current) and is not done.
+
+   Slower or larger decoupling does not help. 100 pF more on ``vbn`` cut the
+   rise to 7.4 mV but the array took 3.9 us to come within 39 nA. A filter of
+   the reference unit's own gates from ``vbn`` slows the reference loop
+   (with 100 kOhm and 10 pF the array was not within 200 nA of its final
+   value by the end of the 10 us run).
+   A capacitor of 1.8 pF from the MSB's inverted enable to ``vbn``, with or
+   without 300 kOhm in series, cancels the charge at the wrong time and
+   either made the kick worse or left 3.4 us to within 39 nA.
+
+   The step from code 14 to 13 has a slow tail of its own. At ss_cold the
+   array is within 39 nA only at 1.86 us, and until then above the input.
+   From 0.5 us on, ``vbn`` stays within 0.4 mV of its final value and on the
+   low side, which would take current away, so the tail lies in the switching
+   low branches themselves. It was not analysed further.

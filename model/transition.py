@@ -32,8 +32,10 @@ def inputs(parameters, code, margin=MARGIN):
     return value, value - margin, value + margin
 
 
-def conversion_deck(header, netlist, below, above):
-    """The converter deck of the convert and recovery benches, with its input stepped from below to above."""
+def conversion_deck(header, netlist, below, above, clocks=(CLOCK_PERIOD, CLOCK_PERIOD), step_clock=STEP_CLOCK,
+                    title="BUGLE transition: the converter on an input stepped across a transition of the model"):
+    """The converter deck of the convert and recovery benches: two conversions at the two clock periods,
+    the input below until step_clock clock periods after the first clock, then above."""
     text = (ROOT / "benches" / "conversion.spice").read_text()
     text = text.replace(".include input_replica.spice", f".include {ROOT}/benches/input_replica.spice")
     text = text.replace(".include ../spice/bugle_core.spice", f".include {ROOT}/spice/bugle_core.spice")
@@ -41,9 +43,10 @@ def conversion_deck(header, netlist, below, above):
     if f"{ROOT}/benches/input_replica.spice" not in text or f"{ROOT}/spice/bugle_core.spice" not in text:
         raise blocks.SimulationError("benches/conversion.spice no longer includes the input replica and the core "
                                      "as expected")
-    return (f"BUGLE transition: the converter on an input stepped across a transition of the model\n"
-            f".include {header}\n.include {netlist}\n"
-            f".param iin={above!r} level_before={below / above!r} tclk={CLOCK_PERIOD:g} step_clock={STEP_CLOCK}\n"
+    first, second = clocks
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f".param iin={above!r} level_before={below / above!r} tclk={first:g} tclk_second={second:g} "
+            f"step_clock={step_clock}\n"
             + text + "\n.end\n")
 
 
