@@ -936,3 +936,149 @@ Fix
    From 0.5 us on, ``vbn`` stays within 0.4 mV of its final value and on the
    low side, which would take current away, so the tail lies in the switching
    low branches themselves. It was not analysed further.
+
+Slow flip across the followers' dead zone at ss_cold
+----------------------------------------------------
+
+Symptom
+   On 39 nA the comparator took 2.55 us at ss_cold to flip ``cmp`` from the
+   upper clamp (``flip_us``, trial 128 held), and 2.12 us from the lower clamp.
+   With about 1 us of array settling ahead of it, a decision after a code edge
+   would not fit the 3 us that a 250 kHz clock leaves.
+
+Cause
+   The flip is a slew. The 39 nA charges the Miller capacitor (0.13 pF), which
+   moves ``x`` at about 0.3 V/us, and ``x`` must cross the followers' dead
+   zone from where the clamp left it to the second inverter's trip. With both
+   follower gates on ``x`` the dead zone is the sum of the two lvt thresholds
+   with their body effect, which is widest at ss_cold. There ``x`` sat at
+   0.12 V at the upper clamp (1.6 uA through MFP) and had 0.71 V to go to the
+   trip at 0.83 V.
+
+Fix
+   A level shift splits the follower gates. MLS, a diode-connected
+   ``pfet_01v8_lvt`` (200 / 0.35 um in 20 fingers, well on its source), sits
+   in the first inverter's own branch between MPI's drain ``x`` and MNI's
+   drain ``xlow``. MFN's gate stays on ``x`` and MFP's gate moves to
+   ``xlow``. The branch current flows through MLS, so it adds no current and
+   no pole. It runs in weak inversion, so its drop follows the lvt pfet
+   threshold: 0.37 V at ss_cold, 0.22 V at tt and 0.04 V at ff_hot. The dead
+   zone therefore narrows most where the flip is slowest, and hardly at all
+   at ff_hot, where the node noise is worst. The Miller capacitor and the
+   second inverter stay on ``x``. From the upper clamp ``x`` now starts
+   higher by the shift, and from the lower clamp its travel is as before.
+   That travel set the longest flip at ss_cold once the shift was in (2.13
+   us), so the second inverter's NMOS became a regular ``nfet_01v8`` of
+   0.55 / 1 um. Its threshold sits about 0.1 V above the lvt one at every
+   corner, so the trip rises by about 0.03 V everywhere (0.87, 0.97 and
+   1.10 V at ss_cold, tt and ff_hot). A wider lvt PMOS would have raised it
+   2.5 times as much at ff_hot as at ss_cold.
+
+   The dead zone is the span of MFP's gate voltage, with ``sum`` held at the
+   balance voltage, over which both followers carry less than 1 nA (and less
+   than 39 nA). From a deck of the comparator alone at each corner
+   (schematic, not committed):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Shift
+        - Under 1 nA, before
+        - Under 1 nA, after
+        - Under 39 nA, before
+        - Under 39 nA, after
+      * - ss_cold
+        - 0.372 V
+        - 875 mV
+        - 504 mV
+        - 1094 mV
+        - 724 mV
+      * - tt
+        - 0.216 V
+        - 583 mV
+        - 368 mV
+        - 835 mV
+        - 621 mV
+      * - ff_hot
+        - 0.043 V
+        - 166 mV
+        - 124 mV
+        - 477 mV
+        - 436 mV
+      * - ff, 1.7 V, 105 C
+        - 0.033 V
+        -
+        - 103 mV
+        -
+        - 417 mV
+
+   At the balance operating point at ff_hot (1.9 V, 105 C, no input) MFN
+   carries 247 pA and MFP 212 pA (155 and 120 pA before), far below the
+   39 nA that the comparator resolves. The second inverter's trip stays at
+   least 114 mV inside the travel of ``x`` at 39 nA at every corner and at
+   the crossings run (ff at 1.7 V and 105 C, ss at 1.9 V and -20 C, ss at
+   1.7 V and 105 C, tt at -20 C and 105 C).
+
+   The ``loop`` bench now breaks the comparator's loop at the first
+   inverter's gate, a port ``in`` that every other instance ties to ``sum``,
+   so both followers, MLS and the Miller path lie inside the broken loop. The
+   old break at the follower gates left the Miller path closed. On the old
+   comparator the new break gives 55.6 degrees at ss_cold (10 uA, code 14)
+   where the old one gave 66.2 degrees (100 uA, code 130). With the level
+   shift the worst margins are 55.1, 60.8 and 54.1 degrees at ss_cold, tt and
+   ff_hot.
+
+   Flip times on 39 nA from the far clamp, trial code held (``resolve``,
+   ``flip_us``), in us:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - From the lower clamp, before
+        - From the lower clamp, after
+        - From the upper clamp, before
+        - From the upper clamp, after
+      * - ss_cold
+        - 2.03, 2.12
+        - 1.89, 1.98
+        - 2.51, 2.55
+        - 1.12, 1.15
+      * - tt
+        - 1.61, 1.69
+        - 1.51, 1.60
+        - 1.41, 1.50
+        - 0.72, 0.79
+      * - ff_hot
+        - 1.19, 1.27
+        - 1.13, 1.21
+        - 0.40, 0.49
+        - 0.33, 0.41
+
+   The longest flip, which sets the noise band, is 1.98, 1.60 and 1.21 us at
+   ss_cold, tt and ff_hot. A single diode cannot drop less than about 0.35 V
+   at ss_cold, where about 0.2 V would balance the two directions, so the
+   flip from the upper clamp is now faster than the decision needs.
+
+Noise band cut short by the sweep's grid
+----------------------------------------
+
+Symptom
+   With the new flip times the ``noise`` bench's band edge at tt rose from
+   295 to 313 kHz, yet the noise at code 249 stayed at 13.57 nA to four
+   digits.
+
+Cause
+   A decade sweep ends on its last point at or below the stop frequency. At
+   20 points a decade from 100 Hz the integration stopped at 281.8 kHz for
+   both band edges, and it can fall up to 12 % short of the band. Before
+   the level shift it stopped at 281.8, 177.8 and 354.8 kHz for band edges
+   of 295, 196 and 395 kHz. The model's noise runs did the same.
+
+Fix
+   The sweep starts just below 100 Hz, where the band edge is one of its
+   points, in the ``noise`` bench and in the model's block runs. On the old
+   comparator and flip times this raised the noise at code 249 from 13.57 to
+   13.81 nA at tt, 11.39 to 11.81 nA at ss_cold and 14.96 to 15.47 nA at
+   ff_hot.
