@@ -51,7 +51,9 @@ set last_col 16
 set buses {7 6 5 4 R 3 2 1 0 d}
 
 # Top band, one column a branch: the cascode (fingers, finger width) and the enable of its driver
-# The reference cascode has no driver, its gate is on vcn and its drain is iref.
+# The reference cascode has no driver, its gate is on vcn and its drain is iref. A steering column
+# follows bits 2, 1 and 0: its cascode takes the stack's current to vdd while the bit is off, and
+# its driver takes nb from the driver of the column on its left.
 set band_pitch 19.5
 set band {
     7 {8 8}   b7
@@ -61,10 +63,16 @@ set band {
     R {1 8}   -
     3 {1 4}   b3
     2 {1 2}   b2
+    2 {1 2}   steer
     1 {1 1}   b1
+    1 {1 1}   steer
     0 {1 0.5} b0
+    0 {1 0.5} steer
     d {1 0.5} bd
 }
+
+# Width of the vss mesh's edge verticals
+set edge_width 5.0
 
 
 # Geometry helpers, in um
@@ -293,7 +301,12 @@ proc cascode {bit xc fingers finger_w} {
             lappend drains $x
         }
     }
-    set riser [riser_x [expr {$xc + 3.0}]]
+    # The band is wider than the array, so a riser near either end moves inside the vss edge verticals.
+    set riser [riser_x [expr {max($xc + 3.0, $::riser_min)}]]
+    if {$riser > $::riser_max} {
+        set riser [riser_x [expr {min($xc - 4.75, $::riser_max)}]]
+    }
+    if {$riser > $::riser_max} { error "no place for the riser of the cascode at $xc" }
     wire_x metal2 [lindex $sources 0] [lindex $sources end] $source_bar 0.3
     wire_x metal2 [lindex $sources 0] $riser $source_bar 0.3
     via2 $riser $source_bar
@@ -381,8 +394,18 @@ proc driver {xc gate_top enable} {
     via1 [expr {$xc + 7.8}] [expr {$y + 9.825}]
     wire_x metal2 [expr {$xc + 7.8}] [expr {$xc + 9.2}] [expr {$y + 0.555}] 0.2
     wire_x metal2 [expr {$xc + 7.8}] [expr {$xc + 9.2}] [expr {$y + 9.825}] 0.2
-    wire_y metal2 [expr {$xc + 9.2}] [expr {$y + 0.555}] $band_top 0.2
-    label_port $enable metal2 [expr {$xc + 9.2}] [expr {$band_top - 0.2}]
+    if {$enable ne "steer"} {
+        wire_y metal2 [expr {$xc + 9.2}] [expr {$y + 0.555}] $band_top 0.2
+        label_port $enable metal2 [expr {$xc + 9.2}] [expr {$band_top - 0.2}]
+        return
+    }
+
+    # steering driver: enable from nb of the driver on the left, across in metal 3
+    set nb_x [expr {$xc - $::band_pitch + 6.6}]
+    wire_y metal2 [expr {$xc + 9.2}] [expr {$y + 0.555}] [expr {$y + 9.825}] 0.2
+    via2 $nb_x [expr {$y + 6.0}]
+    via2 [expr {$xc + 9.2}] [expr {$y + 6.0}]
+    wire_x metal3 $nb_x [expr {$xc + 9.2}] [expr {$y + 6.0}] 0.2
 }
 
 
@@ -436,9 +459,17 @@ for {set row [expr {$first_row + 1}]} {$row < $last_row} {incr row} {
     edge_dummy $last_col $row
 }
 
-# vbn: one line over the gate contacts of every active row, tied at both ends
-set vbn_left [expr {$left - 1.5}]
-set vbn_right [expr {$right + 1.5}]
+# Top band columns, and the bounds of their risers inside the vss edge verticals
+set band_count [expr {[llength $band] / 3}]
+set band_x0 [expr {([col_x 0] + [col_x 15]) / 2.0 - ($band_count - 1) / 2.0 * $band_pitch}]
+set band_left [expr {$band_x0 - $band_pitch / 2.0}]
+set band_right [expr {$band_x0 + ($band_count - 0.5) * $band_pitch}]
+set riser_min [expr {$left + $edge_width + 0.8}]
+set riser_max [expr {$right - $edge_width - 0.8}]
+
+# vbn: one line over the gate contacts of every active row, tied at both ends outside the band
+set vbn_left [expr {min($left, $band_left) - 1.5}]
+set vbn_right [expr {max($right, $band_right) + 1.5}]
 for {set row [expr {$first_row + 1}]} {$row < $last_row} {incr row} {
     set y [row_y $row]
     rect metal2 $vbn_left [expr {$y + 7.35}] $vbn_right [expr {$y + 8.75}]
@@ -547,12 +578,8 @@ set cascode_bottom [expr {$band_tap + 5.3}]
 set driver_y [expr {$cascode_bottom + 11.7}]
 set driver_tap [expr {$driver_y - 2.0}]
 set band_top [expr {$driver_y + 12.0}]
-set band_count [expr {[llength $band] / 3}]
-set band_x0 [expr {([col_x 0] + [col_x 15]) / 2.0 - ($band_count - 1) / 2.0 * $band_pitch}]
 
-set band_left [expr {$band_x0 - $band_pitch / 2.0}]
-set band_right [expr {$band_x0 + ($band_count - 0.5) * $band_pitch}]
-tap_strip $left $right $driver_tap
+tap_strip [expr {min($left, $band_left)}] [expr {max($right, $band_right)}] $driver_tap
 well_strip $band_left $band_right [expr {$driver_y + 2.6}] [expr {$driver_y + 6.4}] [expr {$driver_y + 5.6}]
 well_strip $band_left $band_right [expr {$driver_y + 7.7}] [expr {$driver_y + 11.5}] [expr {$driver_y + 10.8}]
 set column 0
@@ -565,6 +592,14 @@ foreach {bit cascode_size enable} $band {
         label_port iref metal4 $stack [expr {$band_top - 0.3}]
         wire_y metal2 [expr {$xc - 8.9}] $gate_top [expr {$driver_y + 5.6}] 0.2
         via1 [expr {$xc - 8.9}] [expr {$driver_y + 5.6}]
+    } elseif {$enable eq "steer"} {
+        # drain up to the vdd tap in metal 4
+        set vdd_y [expr {$driver_y + 10.8}]
+        wire_y metal4 $stack $drain_bar $vdd_y 0.3
+        via3 $stack $vdd_y
+        via2 $stack $vdd_y
+        via1 $stack $vdd_y
+        driver $xc $gate_top $enable
     } else {
         via4 $stack $drain_bar
         driver $xc $gate_top $enable
@@ -582,11 +617,6 @@ foreach x [list [expr {$vbn_left + 0.5}] [expr {$vbn_right - 0.5}]] {
     via2 $x [expr {$driver_y + 0.605}]
 }
 
-# vss ties up to the driver tap row
-foreach x [list [expr {$left + 0.4}] [expr {$right - 0.4}]] {
-    wire_y metal1 $x [tap_y [expr {$last_row + 1}]] $driver_tap 0.4
-}
-
 # Branch buses
 foreach bit $buses {
     set xs [lsort -real $bus_span($bit)]
@@ -597,7 +627,6 @@ foreach bit $buses {
 # Each strip reaches its line through vias of several cuts wherever no metal-3 run passes. The
 # bottom line stays inside the outline, and the top one keeps clear of the buses and the
 # cascode drain vias above it.
-set edge_width 5.0
 set mesh_top [expr {$driver_tap + 1.0}]
 foreach x0 [list $left [expr {$right - $edge_width}]] {
     rect metal4 $x0 [expr {[tap_y $first_row] - 0.3}] [expr {$x0 + $edge_width}] $mesh_top

@@ -227,3 +227,51 @@ C {lab_pin.sym} 1580 800 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 830 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=l159 sig_type=std_logic lab=vss}
 T {edge dummies as drawn: 52 in the ring round the array and 18 that fill the stack rows} 1660 820 0 0 0.25 0.25 {}
+T {Bits 2, 1 and 0 are steered rather than gated. Each has a second cascode beside its own that is on while the bit is off and takes the stack's current to vdd, so the stack never stops and its inner nodes stay at their operating voltages. Its driver is a copy of the bit's own fed from nb, so the two gates move on the same edges in opposite directions.} 0 1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MCS2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1570 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 1600 0 0 {name=l202 sig_type=std_logic lab=gs2}
+C {lab_pin.sym} 2020 1630 0 1 {name=l203 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2020 1600 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {W and L of MC2, so t2 stays at its voltage at 3.125 uA whichever cascode carries it. Drain on vdd to keep it saturated.} 2060 1620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=MCS1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1570 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 1600 0 0 {name=l206 sig_type=std_logic lab=gs1}
+C {lab_pin.sym} 2420 1630 0 1 {name=l207 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 2420 1600 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {W and L of MC1, so t1 stays at its voltage at 1.5625 uA whichever cascode carries it. Drain on vdd to keep it saturated.} 2460 1620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MCS0 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1570 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 1600 0 0 {name=l210 sig_type=std_logic lab=gs0}
+C {lab_pin.sym} 2820 1630 0 1 {name=l211 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 2820 1600 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {W and L of MC0, so t0 stays at its voltage at 0.78125 uA whichever cascode carries it. Drain on vdd to keep it saturated.} 2860 1620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPIS[2:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l213 sig_type=std_logic lab=nbs2,nbs1,nbs0}
+C {lab_pin.sym} -20 1800 0 0 {name=l214 sig_type=std_logic lab=nb2,nb1,nb0}
+C {lab_pin.sym} 20 1770 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1800 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {input inverter from nb, sized as MPI and MNI so it switches on the same edge} 60 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNIS[2:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l217 sig_type=std_logic lab=nbs2,nbs1,nbs0}
+C {lab_pin.sym} -20 2000 0 0 {name=l218 sig_type=std_logic lab=nb2,nb1,nb0}
+C {lab_pin.sym} 20 2030 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2000 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MPDS[2:0] W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1830 0 1 {name=l221 sig_type=std_logic lab=gs2,gs1,gs0}
+C {lab_pin.sym} 380 1800 0 0 {name=l222 sig_type=std_logic lab=nbs2,nbs1,nbs0}
+C {lab_pin.sym} 420 1770 0 1 {name=l223 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 420 1800 0 1 {name=l224 sig_type=std_logic lab=vcn}
+T {10 um lvt pull-up to vcn as MPD, so the steering gate rises as fast as the bit's own} 460 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=MNDS[2:0] W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 1 {name=l225 sig_type=std_logic lab=gs2,gs1,gs0}
+C {lab_pin.sym} 380 2000 0 0 {name=l226 sig_type=std_logic lab=nbs2,nbs1,nbs0}
+C {lab_pin.sym} 420 2030 0 1 {name=l227 sig_type=std_logic lab=sds2,sds1,sds0}
+C {lab_pin.sym} 420 2000 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {pull-down switch as MND} 460 2020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MNSS[2:0] W=0.6 L=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l229 sig_type=std_logic lab=sds2,sds1,sds0}
+C {lab_pin.sym} 380 2200 0 0 {name=l230 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 2230 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2200 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {sink of 1/25 unit from vbn as MNS, so the steering gate falls as slowly as the bit's own} 460 2220 0 0 0.25 0.25 {}
