@@ -1082,3 +1082,107 @@ Fix
    comparator and flip times this raised the noise at code 249 from 13.57 to
    13.81 nA at tt, 11.39 to 11.81 nA at ss_cold and 14.96 to 15.47 nA at
    ff_hot.
+
+Long stacks refill their inner nodes after every turn-on
+--------------------------------------------------------
+
+Symptom
+   On the extracted array at tt, the ``resolve`` bench's step from code 14 to
+   code 13, with the input 39 nA above the trial current, took 4.12 us to decide
+   (4.30 us at ss_cold, 4.08 us at ff_hot), although the comparator alone flips
+   on the same 39 nA in 1.61 us. A copy of the deck with a 0 V source in the
+   array's ``sum`` lead showed the array current 0.43 uA above its final
+   10.151 uA at 0.75 us after the edge, and within 39 nA of it only 2.09 us after
+   the edge (1.87 us at ss_cold). Until then the array sank more than the input,
+   so ``cmp`` stayed on the wrong side.
+
+Cause
+   Bits 2, 1 and 0 are series stacks of 4, 8 and 16 elements. While such a bit
+   was off, its cascode was off and every inner node of the stack sat at ``vss``.
+   At turn-on the cascode had to charge those nodes through the stack's own
+   channels, a distributed RC with a time constant of about 0.6 us, and that
+   charge came from ``sum``. In this step bit 1 turns off and bit 0 turns on, so
+   the 16-element stack refilled from empty.
+
+Fix
+   Bits 2, 1 and 0 are now steered rather than gated. Each has a second cascode
+   of the same size beside its own, drain on ``vdd``, which is on while the bit
+   is off, so the stack never stops and its inner nodes stay at their operating
+   voltages. Its gate driver is a copy of the bit's own (inverter, 10 um lvt
+   pull-up to ``vcn``, starved pull-down) fed from ``nb``, so the two cascode
+   gates move on the same edges in opposite directions. The top node of bit 0
+   sits at 0.392 V while the steering cascode carries the stack and at 0.387 V
+   while the bit's own does (tt, schematic). While a steered bit is off its
+   current goes to ``vdd``, at most 5.47 uA with all three off. The dummy is
+   still gated, since it is off in conversion.
+
+   The settling of the array current after the edge, from the ``resolve`` bench
+   on the tree of commit cbcb268 without and with the change (``signoff sim
+   signoff/bugle.toml resolve --samples 0``, schematic with ``--schematic``) and
+   from a copy of each run's deck with the 0 V source in the ``sum`` lead and
+   only the named case:
+
+   ======================================  ========  =============  ============  =============  ============
+   Case                                    Corner    Within 39 nA,  Within 39 nA  decision_us,   decision_us
+                                                     before (us)    after (us)    before         after
+   ======================================  ========  =============  ============  =============  ============
+   14 to 13, +39 nA, extracted             tt        2.09           0.07          4.12           1.38
+   14 to 13, +39 nA, extracted             ss_cold   1.87           0.12          4.30           2.06
+   14 to 13, +39 nA, extracted             ff_hot                                 4.08           1.14
+   14 to 13, +39 nA, schematic             tt        2.06           0.05          4.08           1.68
+   14 to 13, +39 nA, schematic             ss_cold   1.84           0.07          4.26           2.07
+   12 to 14, -39 nA, schematic             tt        1.35           0.07          0.03           1.42
+   12 to 14, -39 nA, schematic             ss_cold   1.24           0.09          0.05           2.45
+   128 to 127, +39 nA, extracted           tt        2.86           1.88          0.85           3.66
+   128 to 127, +39 nA, extracted           ff_hot    3.29           2.44          0.82           3.76
+   ======================================  ========  =============  ============  =============  ============
+
+   The "within 39 nA" time is the last moment after the edge at which the array
+   current, averaged over 20 ns, lies more than 39 nA from its mean over the
+   last 0.5 us of the run.
+
+   The change takes the 14 to 13 step off the list of slow decisions, but it
+   also removes an error that used to help two other steps. The refill charge of
+   the long stacks pushed the array current up after the 12 to 14 step, which
+   flipped ``cmp`` within 50 ns on an input below the trial, and it kicked
+   ``vbn`` up by about 8 mV after the 128 to 127 step, whose recovery left the
+   array up to 1 uA low for about 2 us, on the input's side. Both steps now
+   take about the comparator's own flip time after the array settles. After
+   128 to 127 the array now settles from above (0.28 uA high at 0.75 us, tt),
+   because the top nodes of every branch that is on follow ``vcn`` as it
+   recovers from the gate-switch kick (23 mV low at 0.75 us), and the inner nodes
+   of the long stacks follow their top nodes. That step and the 0 to 128 step
+   are now the slowest, and both are set by how fast ``vcn`` and ``vbn`` recover
+   after the large bits switch. With the comparator of commit b0d32b0 (follower
+   gates split in the first inverter's branch) and the same change, the
+   extracted array's ``decision_us`` is at most 3.57 us at tt (128 to 127),
+   3.65 us at ss_cold (0 to 128) and 3.70 us at ff_hot (128 to 127), against
+   4.02, 4.17 and 4.02 us (all 14 to 13) on that commit without the change.
+
+   In the drawn array the three steering columns (cascode and driver) sit in the
+   top band beside their bits, which makes the band 13 columns wide and wider
+   than the array. The ``vbn`` ties moved out past the band's ends, the risers of
+   the end columns keep 0.4 um inside the ``vss`` mesh's edge verticals, and the
+   metal-1 ``vss`` ties from the top tap strip to the drivers' tap row were removed,
+   since that row reaches the edge verticals through its own vias. The array is
+   now 257.1 by 219.7 um (``dac.area_um2`` 56485, 52596 before) with
+   ``dac.wiring_fF`` 2708.4 (2547.0 before), from ``signoff run signoff/dac.toml
+   --only drc,lvs,pex``, which gave zero DRC errors and an LVS match of 253
+   devices.
+
+Riser beside the mesh's edge vertical
+-------------------------------------
+
+Symptom
+   With the steering columns added, the top band grew wider than the array and
+   KLayout and Magic both reported metal-4 spacing errors (``m4.5ab``,
+   ``met4.5b``) at the vias where the end columns' risers meet their buses.
+
+Cause
+   The risers of the end columns landed 0.3 um from the 5 um wide ``vss`` edge
+   verticals, and metal 4 wider than 3 um needs 0.4 um of space.
+
+Fix
+   The riser of each cascode is kept between the two edge verticals with 0.4 um
+   to spare, and at the right end of the band it moves to the left of its
+   cascode.
