@@ -89,8 +89,8 @@ echo "The noise figure is an estimate from .noise up to 1/(2 t_flip), since ngsp
 print all > contributions.txt
 
 * shares, input-referred, nA rms
-let vbn_follower_na = 1e9 * inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_lvt
-let vbn_sinks_na = 1e9 * sqrt("inoise_total.m.xbias.xmsk[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmsk[1].msky130_fd_pr__nfet_01v8" ^ 2)
+* the vbn buffer: follower, its current source and filter, the shifted shunt and its compensation
+let vbn_buffer_na = 1e9 * sqrt(inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_lvt ^ 2 + "inoise_total.m.xbias.xmsk[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmsk[1].msky130_fd_pr__nfet_01v8" ^ 2 + inoise_total.m.xbias.xmpf.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmls.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xbias.xmlk.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmld.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmst.msky130_fd_pr__nfet_01v8 ^ 2 + "inoise_total.m.xbias.xmcs[0].msky130_fd_pr__pfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcs[1].msky130_fd_pr__pfet_01v8" ^ 2 + inoise_total_r.xbias.xrfs.rbody ^ 2 + inoise_total_r.xbias.xrfs.rhead ^ 2 + inoise_total_r.xbias.xrz.rbody ^ 2 + inoise_total_r.xbias.xrz.rhead ^ 2)
 let gate_capacitor_na = 1e9 * sqrt("inoise_total.m.xbias.xmcf[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[1].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[2].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[3].msky130_fd_pr__nfet_01v8" ^ 2)
 let cascode_bias_na = 1e9 * sqrt(inoise_total.m.xbias.xmpb.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmnb.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpc.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmcg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmbg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpo.msky130_fd_pr__pfet_01v8 ^ 2)
 let comparator_inverter_na = 1e9 * sqrt(inoise_total.m.xcomparator.xmni.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmpi.msky130_fd_pr__pfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmls.msky130_fd_pr__pfet_01v8_lvt ^ 2)
@@ -104,28 +104,26 @@ alter chold c = 1
 noise v(x) itest dec 20 $start $stop 1
 set held = $curplot
 let held_total_na = 1e9 * inoise_total
-let held_follower_na = 1e9 * inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_lvt
-let held_sinks_na = 1e9 * sqrt("inoise_total.m.xbias.xmsk[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmsk[1].msky130_fd_pr__nfet_01v8" ^ 2)
+let held_buffer_na = 1e9 * sqrt(inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_lvt ^ 2 + "inoise_total.m.xbias.xmsk[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmsk[1].msky130_fd_pr__nfet_01v8" ^ 2 + inoise_total.m.xbias.xmpf.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmls.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xbias.xmlk.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmld.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmst.msky130_fd_pr__nfet_01v8 ^ 2 + "inoise_total.m.xbias.xmcs[0].msky130_fd_pr__pfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcs[1].msky130_fd_pr__pfet_01v8" ^ 2 + inoise_total_r.xbias.xrfs.rbody ^ 2 + inoise_total_r.xbias.xrfs.rhead ^ 2 + inoise_total_r.xbias.xrz.rbody ^ 2 + inoise_total_r.xbias.xrz.rhead ^ 2)
 let held_capacitor_na = 1e9 * sqrt("inoise_total.m.xbias.xmcf[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[1].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[2].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[3].msky130_fd_pr__nfet_01v8" ^ 2)
 setplot $open
 
-* Holding the drain also stops the loop from cancelling the follower's and the sinks' noise on
-* vbn, so their change is taken out of the difference.
-let through_drain = in_rms_na ^ 2 - {$held}.held_total_na ^ 2 - (vbn_follower_na ^ 2 - {$held}.held_follower_na ^ 2) - (vbn_sinks_na ^ 2 - {$held}.held_sinks_na ^ 2) - (gate_capacitor_na ^ 2 - {$held}.held_capacitor_na ^ 2)
+* Holding the drain also stops the loop from cancelling the buffer's noise on vbn, so its change is
+* taken out of the difference.
+let through_drain = in_rms_na ^ 2 - {$held}.held_total_na ^ 2 - (vbn_buffer_na ^ 2 - {$held}.held_buffer_na ^ 2) - (gate_capacitor_na ^ 2 - {$held}.held_capacitor_na ^ 2)
 let held_drain_na = {$held}.held_total_na
 if through_drain < 0
   let through_drain = 0
 end
 let reference_unit_na = sqrt(through_drain)
-let named = reference_unit_na ^ 2 + vbn_follower_na ^ 2 + vbn_sinks_na ^ 2 + gate_capacitor_na ^ 2 + cascode_bias_na ^ 2 + comparator_inverter_na ^ 2 + comparator_followers_na ^ 2 + mpc_na ^ 2 + ota_na ^ 2 + bench_replica_na ^ 2
+let named = reference_unit_na ^ 2 + vbn_buffer_na ^ 2 + gate_capacitor_na ^ 2 + cascode_bias_na ^ 2 + comparator_inverter_na ^ 2 + comparator_followers_na ^ 2 + mpc_na ^ 2 + ota_na ^ 2 + bench_replica_na ^ 2
 let rest = in_rms_na ^ 2 - named
 if rest < 0
   let rest = 0
 end
 let branches_and_others_na = sqrt(rest)
 echo "reference_unit_na = $&reference_unit_na"
-echo "vbn_follower_na = $&vbn_follower_na"
-echo "vbn_sinks_na = $&vbn_sinks_na"
+echo "vbn_buffer_na = $&vbn_buffer_na"
 echo "gate_capacitor_na = $&gate_capacitor_na"
 echo "cascode_bias_na = $&cascode_bias_na"
 echo "comparator_inverter_na = $&comparator_inverter_na"
