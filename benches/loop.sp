@@ -35,6 +35,9 @@ vref_break refg iref dc 0 ac 0
 iref_break 0 iref dc 0 ac 0
 vpar_iin par_iin 0 {iin}
 
+* AC current into the gate line, for its impedance; off in the loop measures
+ivbn 0 vbn dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -118,6 +121,17 @@ foreach code $codes
       echo "$figure = $&margin"
     end
   end
+
+  * The gate line's impedance over the band where a branch's turn-on charge lands on it. The
+  * settling after a trial-code edge needs it to stay near 50 Ohm at 1 MHz, and a peak well above
+  * that would show its buffer's own loop ringing.
+  alter ivbn acmag = 1
+  ac dec 20 100k 100meg
+  alter ivbn acmag = 0
+  let line_z = mag(v(vbn))
+  meas ac vbn_z_1mhz_ohm find line_z at = 1e6
+  let vbn_z_peak_ohm = vecmax(line_z)
+  echo "vbn_z_peak_ohm = $&vbn_z_peak_ohm"
 end
 .endc
 .end

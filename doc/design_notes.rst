@@ -1186,3 +1186,308 @@ Fix
    The riser of each cascode is kept between the two edge verticals with 0.4 um
    to spare, and at the right end of the band it moves to the left of its
    cascode.
+
+The gate line takes the MSB's turn-on charge
+--------------------------------------------
+
+Symptom
+   From code 0 to code 128 with the input 39 nA below the trial current, the
+   MSB's 32 lower elements give up about 3.1 pC of gate charge onto ``vbn`` as
+   their drains rise into saturation. ``vbn`` rose 9.8 mV at ss_cold, the
+   reference loop answered the rise, and after the follower had pulled ``vbn``
+   back the array fell 3.1 to 3.4 uA below its final current, to the wrong side
+   of the input. It came within 39 nA of its final current only 2.7 to 3.0 us
+   after the edge, and ``decision_time`` was 4.96 us at ss_cold (the
+   architecture, The 250 kHz clock for every input, and the design review,
+   Review of the plan beyond the specification, findings 28 and 30).
+
+Cause
+   The old ``vbn`` buffer was an lvt source follower (``MSF``, drain on
+   ``vdd``) with two elements as a diode load. It sources well but sinks only
+   through the load and the follower's falling current, about 1 mS. The
+   reference unit sits on the same line, so the reference loop integrates
+   the area of every kick on ``vbn``, and that area is the kick's charge over
+   the line's conductance. In copies of the ``resolve`` deck with the array
+   current probed, an ideal buffer of 30 Ohm on ``vbn`` gave the array within
+   39 nA in 1.05, 0.74 and 0.58 us (ss_cold, tt, ff_hot), while 100 Ohm still
+   took 1.77 us at ss_cold. Filters on the reference's cascode gate or on the
+   reference unit's gates, more capacitance on ``vbn`` and a cancelling
+   capacitor from the MSB's enable did not help (previous note).
+
+Fix
+   ``vbn`` now comes from a flipped voltage follower in ``xschem/bias.sch``.
+   ``MSF`` (lvt, 40/1 um) still follows the reference drain, but its drain
+   ``d`` is fed by ``MPF``, nine times the PMOS mirror's input current, and a
+   shunt ``MSK`` (2 x 5/0.25 um) from ``vbn`` to ``vss`` takes whatever the
+   line brings in. The shunt's gate is ``d`` shifted down by an lvt follower
+   ``MLS`` with a quarter-unit sink ``MLK`` on ``vbn``. Without the shift the
+   shunt's Vgs would have to exceed ``vbn`` plus the follower's Vdsat, so it
+   would run at a high current density and a low gm, and ``MSF`` would hardly
+   stay saturated. ``RZ`` (133 k) and ``CZ`` (0.46 pF) from ``d`` to ``vss``
+   set the local loop's gain above about 2.6 MHz, and with it the crossover at
+   19 to 26 MHz, and leave the devices' own resistance at ``d`` below it. ``MPF``'s gate takes
+   the mirror through a 100 k and 8.2 pF low-pass (``RFS``, ``MCS``), since
+   otherwise ``MPF`` copies nine times the noise of the mirror's quarter unit
+   onto ``vbn``. ``MST`` feeds ``d`` when nothing is biased yet and ``MLD``
+   discharges the shifted node (next note). There is still one generator, and
+   the reference unit sits on the same ``vbn`` as every branch.
+
+   The line can source only ``MPF``'s current (21 to 23 uA), and the shunt
+   absorbs any charge that comes in. In the turn-off case (code 128 to 127) the
+   shunt's gate fell at most 33 mV (ff_hot), so the shunt never turned off and
+   the line never slewed.
+
+   Operating points of the buffer, from a scratch deck of the bias cell and the
+   extracted array with ``sum`` held at 0.84 V and every branch off:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``vbn``, ``d``, ``iref``
+        - ``MSF`` Id, Vds, Vdsat
+        - ``MSK`` Id each, Vgs
+        - ``MPF`` Vds, Vdsat
+        - ``MLS`` Id
+      * - ss_cold
+        - 0.829, 1.375, 1.511 V
+        - 20.6 uA, 0.546, 0.070 V
+        - 10.3 uA, 0.745 V
+        - 0.324, 0.212 V
+        - 3.5 uA
+      * - tt
+        - 0.809, 1.261, 1.441 V
+        - 21.8 uA, 0.453, 0.084 V
+        - 10.9 uA, 0.697 V
+        - 0.537, 0.237 V
+        - 3.6 uA
+      * - ff_hot
+        - 0.788, 1.110, 1.359 V
+        - 23.3 uA, 0.321, 0.107 V
+        - 11.7 uA, 0.633 V
+        - 0.789, 0.273 V
+        - 3.8 uA
+
+   The same scratch deck with an AC current into ``vbn`` gives the line's
+   impedance, and a break between ``MLS``'s source and the shunt's gates
+   (Middlebrook's double injection, as in the ``loop`` deck) gives the local
+   loop's margin. Every figure holds at codes 0, 128 and 255:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``vbn`` at 300 kHz, before / after
+        - 1 MHz
+        - 3 MHz
+        - Local loop crossover and margin
+      * - ss_cold
+        - 1.02 k / 22.5 Ohm
+        - 1.04 k / 47.6 Ohm
+        - 457 / 75 Ohm
+        - 22 to 25 MHz, 72 to 75 deg
+      * - tt
+        - 1.21 k / 20.6 Ohm
+        - 1.09 k / 42.0 Ohm
+        - 474 / 71 Ohm
+        - 23 to 26 MHz, 70 to 74 deg
+      * - ff_hot
+        - 1.48 k / 28.1 Ohm
+        - 1.16 k / 51.5 Ohm
+        - 498 / 86 Ohm
+        - 19 to 21 MHz, 74 to 77 deg
+
+   The line's impedance peaks at 84 to 109 Ohm between 7 and 30 MHz. ``resolve``
+   (``signoff sim signoff/bugle.toml resolve --corner C --samples 0``, extracted
+   array, tree of commit cbcb268 with the new bias cell) and its copy with the
+   array current probed, case code 0 to 128, gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``vbn`` rise, before / after
+        - Overshoot
+        - Undershoot
+        - Within 200 nA
+        - Within 39 nA
+        - ``decision_us``
+      * - ss_cold
+        - 9.81 / 0.50 mV
+        - 16.99 / 4.68 uA
+        - 3.14 uA / none
+        - 2.37 / 0.92 us
+        - 2.72 / 1.05 us
+        - 4.96 / 0.76 us
+      * - tt
+        - 15.64 / 0.77 mV
+        - 21.02 / 12.00 uA
+        - 3.24 uA / none
+        - 2.32 / 0.63 us
+        - 2.71 / 0.78 us
+        - 4.04 / 0.45 us
+      * - ff_hot
+        - 23.23 / 1.37 mV
+        - 26.01 / 17.84 uA
+        - 3.35 uA / none
+        - 2.49 / 0.45 us
+        - 2.98 / 0.58 us
+        - 3.46 / 0.28 us
+
+   Times are after the edge. The array now approaches its final current from
+   the side it first swings to, as with the ideal 30 Ohm buffer. The probe
+   current rings at every other time step late in the run (about 40 nA peak to
+   peak), so two successive points are averaged before the running median.
+   Without that, the late ringing alone would count as being outside 39 nA.
+
+   Every case of ``resolve``, ``decision_us`` / ``flip_us`` before and after:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - ss_cold
+        - tt
+        - ff_hot
+      * - 14 to 13, +39 nA
+        - 4.30 / 2.03 and 4.44 / 2.03 us
+        - 4.12 / 1.61 and 4.25 / 1.61 us
+        - 4.08 / 1.19 and 4.21 / 1.19 us
+      * - 12 to 14, -39 nA
+        - 0.07 / 2.51 and 0.07 / 2.51 us
+        - 0.04 / 1.41 and 0.04 / 1.41 us
+        - 0.03 / 0.40 and 0.03 / 0.40 us
+      * - 0 to 128, -39 nA
+        - 4.96 / 2.55 and 0.76 / 2.57 us
+        - 4.04 / 1.50 and 0.45 / 1.51 us
+        - 3.46 / 0.49 and 0.28 / 0.50 us
+      * - 128 to 127, +39 nA
+        - 0.92 / 2.11 and 4.72 / 2.12 us
+        - 0.85 / 1.69 and 4.48 / 1.69 us
+        - 0.82 / 1.27 and 4.35 / 1.27 us
+
+   ``decision_time`` is now 4.72 us at ss_cold (was 4.96), 4.48 us at tt (was
+   4.12) and 4.35 us at ff_hot (was 4.08), each from the step 128 to 127.
+   ``comparator_resolution`` moved by at most 0.02 us.
+
+   The step 128 to 127 was fast only by chance. Bits 6 to 0 turning on kicked
+   ``vbn`` up by 6.9 to 16.4 mV, and the reference loop's undershoot then held
+   the array up to about 1 uA below its final current for a few microseconds,
+   which is the right side for an input 39 nA above it. With the kick gone the array is within 39 nA sooner
+   (2.13, 2.36 and 2.74 us against 2.63, 2.86 and 3.29 us at ss_cold, tt and
+   ff_hot), but it approaches from above the input. The excess is the array's
+   own. Bits 0 to 2 are stacks of 16, 8 and 4 elements, and once their cascodes
+   turn on they charge their inner nodes through their own channels, which
+   decays with about 0.6 us. With ``vcn`` on an ideal source at its DC,
+   and ``vbn`` within 0.01 mV of its final value, the excess is the same
+   (285 nA at 1 us at tt). The step 14 to 13
+   has the same tail from bit 0 alone. It used to be shortened a little by
+   ``vbn`` sitting 0.4 mV low, and now the array is within 39 nA at 1.98, 2.20
+   and 2.59 us against 1.87, 2.09 and 2.48 us. Shortening these tails is a
+   change to the array and is not made here.
+
+   The other rows, before / after (same runs, extracted array):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Figure
+        - Before
+        - After
+      * - ``loop`` at 1 uA, ss_cold / tt / ff_hot
+        - ``reference_phase_margin``
+        - 71.6 / 72.1 / 72.6 deg
+        - 92.0 / 92.9 / 93.7 deg
+      * - ``loop`` at 200 uA, ss_cold / tt / ff_hot
+        - ``reference_phase_margin``
+        - 71.8 / 72.2 / 72.8 deg
+        - 92.0 / 92.9 / 93.7 deg
+      * - ``loop``, both inputs, every corner
+        - ``loop_phase_margin``, ``comparator_phase_margin``
+        - 77.0 and 69.4 deg at worst
+        - unchanged
+      * - ``noise`` at 194.922 uA, ss_cold / tt / ff_hot
+        - ``node_noise``
+        - 11.39 / 13.57 / 14.96 nA
+        - 11.25 / 13.32 / 14.77 nA
+      * - ``convert`` at 10.547 uA, tt
+        - ``supply_current``
+        - 74.3 uA
+        - 73.1 uA
+      * - ``convert`` at 100.391 uA, tt
+        - ``supply_current``
+        - 69.4 uA
+        - 68.2 uA
+      * - ``convert`` at 194.922 uA, ss_cold
+        - code, ``replica_max``, ``replica_min``
+        - 249, 1.30 mV, -1.99 mV
+        - 249, 1.32 mV, -1.93 mV
+      * - ``carry`` at tt, -20 C / 105 C
+        - ``delta_na``, ``low_edge_margin``
+        - -66.4 / 120.4 nA, 485 / 440 mV
+        - unchanged
+      * - ``transition`` at every corner
+        - ``code_error``
+        - 0 (tt)
+        - 0
+      * - ``recovery`` at every corner
+        - ``code_error``
+        - not run
+        - 0
+
+   The reference loop's crossover rose from about 300 kHz to 320 to 440 kHz,
+   since the line no longer adds a pole of its own. ``node_noise`` still
+   misses 13 nA at tt and ff_hot. The share table of the ``noise`` bench was
+   written for the old follower, so the new buffer's devices fell outside its
+   named shares and its ``reference_unit_na`` read 0 to 4.3 nA; the bench now
+   names the whole buffer as ``vbn_buffer_na``. The total was not affected.
+
+The shunt driven straight from the follower's drain
+---------------------------------------------------
+
+Symptom
+   The line's impedance was still 700 Ohm at 1 MHz at ss_cold.
+
+Cause
+   The shunt's gate is the follower's drain, so the shunt's Vgs must exceed
+   ``vbn`` plus the follower's Vdsat. Sized for that, the shunt ran at 0.12
+   mS and ``MSF`` had 97 mV of Vds against 83 mV of Vdsat, so its output
+   resistance, and with it the loop gain, collapsed.
+
+Fix
+   The lvt level shift ``MLS``, which lets the shunt run near threshold at
+   0.19 to 0.22 mS each and leaves ``MSF`` 0.32 V of Vds or more.
+
+A shifted node that could stay high
+-----------------------------------
+
+Symptom
+   ``convert`` at ss_cold and 194.922 uA gave code 255 (six codes high) with
+   17 uA of supply current in the second conversion.
+
+Cause
+   In the bench's power-up ramp ``iref`` rises above the supply, ``vbn``
+   overshot to 1.15 V and ``MLS`` charged its source to 1.0 V. When the
+   reference loop then pulled ``vbn`` down, ``MLK`` (on ``vbn``) turned off
+   and nothing discharged that node, so the shunt held ``vbn`` at ``vss``.
+
+Fix
+   The diode ``MLD`` (0.5 uA in operation) on the shifted node.
+
+A noise filter that settled too slowly
+--------------------------------------
+
+Symptom
+   ``transition`` at tt converted 99.950 uA, 78 nA below the model's T(128),
+   to 128.
+
+Cause
+   With 1 M in ``RFS`` (19 kHz) ``MPF``'s current was still settling 25 us
+   after the supply ramp, ``MSF``'s Vgs drifted with it and the reference
+   loop followed with a lag, so ``vbn`` was 0.24 mV low at the MSB's trial.
+
+Fix
+   100 k, with which ``vbn`` is within 0.1 uV by 20 us after the ramp and
+   ``node_noise`` is lower still (14.77 nA at ff_hot, against 14.82 nA with 1
+   M).
