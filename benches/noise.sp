@@ -92,7 +92,8 @@ print all > contributions.txt
 * the vbn buffer: follower, its current source and filter, the shifted shunt and its compensation
 let vbn_buffer_na = 1e9 * sqrt(inoise_total.m.xbias.xmsf.msky130_fd_pr__nfet_01v8_lvt ^ 2 + "inoise_total.m.xbias.xmsk[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmsk[1].msky130_fd_pr__nfet_01v8" ^ 2 + inoise_total.m.xbias.xmpf.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmls.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xbias.xmlk.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmld.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmst.msky130_fd_pr__nfet_01v8 ^ 2 + "inoise_total.m.xbias.xmcs[0].msky130_fd_pr__pfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcs[1].msky130_fd_pr__pfet_01v8" ^ 2 + inoise_total_r.xbias.xrfs.rbody ^ 2 + inoise_total_r.xbias.xrfs.rhead ^ 2 + inoise_total_r.xbias.xrz.rbody ^ 2 + inoise_total_r.xbias.xrz.rhead ^ 2)
 let gate_capacitor_na = 1e9 * sqrt("inoise_total.m.xbias.xmcf[0].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[1].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[2].msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xbias.xmcf[3].msky130_fd_pr__nfet_01v8" ^ 2)
-let cascode_bias_na = 1e9 * sqrt(inoise_total.m.xbias.xmpb.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmnb.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpc.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmcg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmbg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpo.msky130_fd_pr__pfet_01v8 ^ 2)
+* the mirror, the vcn generator and its regulator
+let cascode_bias_na = 1e9 * sqrt(inoise_total.m.xbias.xmpb.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmnb.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpc.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmcg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmbg.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmpo.msky130_fd_pr__pfet_01v8 ^ 2 + inoise_total.m.xbias.xmra.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmrb.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmrt.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmbl.msky130_fd_pr__nfet_01v8 ^ 2 + inoise_total.m.xbias.xmla.msky130_fd_pr__pfet_01v8_lvt ^ 2 + inoise_total.m.xbias.xmlb.msky130_fd_pr__pfet_01v8_lvt ^ 2 + inoise_total.m.xbias.xmpp.msky130_fd_pr__pfet_01v8_lvt ^ 2)
 let comparator_inverter_na = 1e9 * sqrt(inoise_total.m.xcomparator.xmni.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmpi.msky130_fd_pr__pfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmls.msky130_fd_pr__pfet_01v8_lvt ^ 2)
 let comparator_followers_na = 1e9 * sqrt(inoise_total.m.xcomparator.xmfn.msky130_fd_pr__nfet_01v8_lvt ^ 2 + inoise_total.m.xcomparator.xmfp.msky130_fd_pr__pfet_01v8_lvt ^ 2)
 let mpc_na = 1e9 * inoise_total.m.xisolation.xmpc.msky130_fd_pr__pfet_01v8_lvt

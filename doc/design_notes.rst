@@ -738,8 +738,16 @@ Cause
    (next note).
 
 Fix
-   Not found yet for the settling (next note). The dead zone is narrowed only
-   as far as the decision needs.
+   Four changes, each in its own note below: the filter on the reference's
+   cascode gate that was tried and moved nothing (next note), the comparator's
+   level shift (the slow flip), the steered long stacks (the long stacks'
+   refill) and the flipped follower on ``vbn`` (the gate line). With the last
+   three together ``resolve`` gave ``decision_us`` at worst 3.44 us at
+   ss_cold, 3.08 us at tt and 2.73 us at ff_hot, each from code 128 to 127,
+   where ``vcn`` recovers from the seven gates that turn on together (extracted
+   array, no mismatch, ``signoff sim`` on the tree of commit 81d6f06). With
+   the array's ``vcn`` held by an ideal source in a copy of the tt deck the
+   same case took 2.27 us.
 
 The array's settling after a trial-code edge
 --------------------------------------------
@@ -1491,3 +1499,158 @@ Fix
    100 k, with which ``vbn`` is within 0.1 uV by 20 us after the ramp and
    ``node_noise`` is lower still (14.77 nA at ff_hot, against 14.82 nA with 1
    M).
+
+``vcn`` recovers slowly after a turn-on
+---------------------------------------
+
+Symptom
+   After the ``vbn`` buffer was replaced, the step from code 128 to code 127
+   with the input 39 nA above the trial current was still the slowest decision
+   in ``resolve``: 3.44 us at ss_cold, 3.08 us at tt and 2.73 us at ff_hot,
+   against 3 us for ``decision_time_250k``. In that step bits 6 to 0 turn on
+   together, and their drivers charge seven cascode gates from ``vcn``. In
+   copies of the ``resolve`` deck with the array current probed (case 4 only),
+   ``vcn`` fell 30 to 51 mV within 0.26 us of the edge and took 3.2 to 3.5 us
+   to come back within 1 mV. The top nodes of the branches that are on followed
+   it, so the array approached its final current from above, on the wrong side
+   of the input. With ``vcn`` held at its DC by an ideal source at the array's
+   pin, the same deck at tt decided in 2.27 us instead of 3.08 us.
+
+Cause
+   ``vcn`` came straight from the wide-swing generator: ``MPC`` (3.1 uA) into
+   the diode ``MCG`` over ``MBG`` in triode. ``MBG`` degenerates ``MCG``, so the
+   node's conductance is only a few uS, and the area of a dip is the charge
+   drawn over that conductance, however much MIM sits on the node. The charge
+   only ever leaves ``vcn``. A branch turning on charges its cascode gate from
+   ``vcn``, and turning off discharges it to ``vss`` through the driver. So
+   ``vcn`` has to source current strongly, and it needs to sink very little.
+
+Fix
+   The generator now sits on an internal node ``vcg``, and a regulator in
+   ``xschem/bias.sch`` holds ``vcn`` at ``vcg``. An NMOS pair (``MRA`` on
+   ``vcg``, ``MRB`` on ``vcn``, 4/1 um) with a 0.57 to 0.72 uA tail ``MRT`` on
+   ``vbn`` drives two lvt PMOS diodes (``MLA``, ``MLB``, 2/2 um). The pass
+   device ``MPP``, twelve units of ``MLA``, mirrors the diode on the ``vcg``
+   side onto ``vcn``, and a bleed ``MBL`` of six tail units sinks its current
+   at balance. When a turn-on pulls ``vcn`` down, the pair steers the tail to
+   ``MLA`` and ``MPP`` sources up to twice the bleed at once. ``vcn`` can sink
+   only the bleed, which is all it needs. Because the reference's cascode and
+   every branch's cascode share ``vcn``, an offset of the regulator would
+   matter only through the bottom elements' saturation margin, and ``vcn`` sits
+   within 3.5 mV of ``vcg`` at every corner.
+
+   An NMOS follower from ``vdd`` would have been simpler, but at ss_cold
+   (1.7 V, ``vcn`` at 1.14 V) an lvt follower needs its gate at 1.82 V for
+   2 uA.
+
+   Operating points (loop deck, 1 uA, code 0):
+
+   ========  =========  =========  ==========  ===========  ==============
+   Corner    ``vcg``    ``vcn``    Tail        ``MPP``      Gate of MPP
+   ========  =========  =========  ==========  ===========  ==============
+   ss_cold   1.1432 V   1.1408 V   0.573 uA    3.49 uA      1.012 V
+   tt        1.1573 V   1.1571 V   0.641 uA    3.90 uA      1.271 V
+   ff_hot    1.1971 V   1.2006 V   0.721 uA    4.37 uA      1.576 V
+   ========  =========  =========  ==========  ===========  ==============
+
+   The regulator's loop, broken at the gate of ``MPP`` with series voltage and
+   shunt current injection as in the ``loop`` bench, crosses over at 0.79 to
+   0.95 MHz with 71.5 to 79.4 deg of phase margin and 41.9 to 43.0 dB of DC
+   gain (codes 0 to 192 at 1 uA, every corner). ``vcn`` carries the dominant
+   pole (7.2 pF of MIM), and the diode keeps the pole on the gate of ``MPP``
+   well above the crossover. In the same circuit with ``vdd``, ``iref`` and
+   ``vref`` ramped from zero over 10 us, ``vcn`` was at 1.52 V at 12 us,
+   was within 0.5 mV of its DC by 20 us at tt, and matched the operating point
+   at 60 us at every corner.
+
+   Probed case 4 of ``resolve`` (the copy with the array current probed), before
+   and after:
+
+   ========  ================  ================  ================
+   Corner    ``vcn`` dip       Back within 1 mV  Array to 39 nA
+   ========  ================  ================  ================
+   ss_cold   30.0 / 22.2 mV    3.21 / 0.78 us    0.80 / 0.82 us
+   tt        39.7 / 31.2 mV    3.26 / 0.61 us    1.15 / 0.70 us
+   ff_hot    50.8 / 42.7 mV    3.50 / 0.51 us    1.13 / 0.81 us
+   ========  ================  ================  ================
+
+   Times are from the edge. With the ideal source on ``vcn`` the array was
+   within 39 nA at tt in 0.60 us.
+
+   The dip itself is hardly smaller, because the drivers draw the charge within
+   about 0.1 us, but it is gone within 0.8 us instead of 3.5 us. At ss_cold the
+   array was within 39 nA by 0.8 us before as well. The slow part there was the
+   last few tens of nA above the final current (within 10 nA only at 2.4 us),
+   which took away most of the 39 nA of overdrive.
+
+   The signoff benches (``signoff sim signoff/bugle.toml BENCH --samples 0``),
+   before and after:
+
+   =================================================  ==================  ==================
+   Figure                                             Before              After
+   =================================================  ==================  ==================
+   ``resolve`` decision_us, case 4, ss_cold           3.445 us            2.751 us
+   ``resolve`` decision_us, case 4, tt                3.082 us            2.349 us
+   ``resolve`` decision_us, case 4, ff_hot            2.726 us            2.095 us
+   ``resolve`` decision_us, cases 1 to 3              0.28 to 1.92 us     0.28 to 1.92 us
+   ``resolve`` flip_us, every case and corner         0.33 to 1.98 us     0.33 to 1.98 us
+   ``carry`` tt: low_edge_margin, delta_na            469.04 mV, 12.12    469.24 mV, 12.10
+   ``carry`` tt, 105 C                                440.33 mV, 120.42   439.94 mV, 120.48
+   ``carry`` ss_cold, 105 C                           359.67 mV, 119.21   360.45 mV, 119.12
+   ``loop`` loop_phase_margin, worst                  77.04 deg           77.04 deg
+   ``loop`` comparator_phase_margin, worst            53.89 deg           53.89 deg
+   ``loop`` reference_phase_margin, worst             92.05 deg           92.15 deg
+   ``loop`` vbn_line_impedance, worst                 50.71 Ohm           50.67 Ohm
+   ``noise`` tt, 194.922 uA (code 249)                13.82 nA            13.82 nA
+   ``convert`` tt, 10.547 uA: idd_ua, code            77.25 uA, 13        81.79 uA, 13
+   ``convert`` ss_cold, 194.922 uA: replica, code     +1.354/-1.099 mV    +1.356/-1.091 mV,
+                                                      249                 249
+   =================================================  ==================  ==================
+
+   ``decision_time_250k`` is met at every corner, with 2.75 us at ss_cold.
+   The regulator adds 4.1 to 5.1 uA (tail and bleed, ss_cold to ff_hot). Its
+   own devices give 0.18 nA of the 13.82 nA at code 249, which the noise bench
+   counts under ``branches_and_others`` because its ``cascode_bias`` group names
+   only the generator's devices. The ``loop`` runs cover 1 uA and 200 uA at
+   every corner, and ``carry`` ran at tt (27 C and 105 C) and at ss_cold with
+   105 C.
+
+The regulator's pair had no drain voltage
+-----------------------------------------
+
+Symptom
+   With standard PMOS diodes and pass device, the operating point of the
+   ``resolve`` deck at tt settled with ``vcn`` at 0.50 V, ``vbn`` at 1.44 V and
+   the generator's node at 1.56 V.
+
+Cause
+   The standard PMOS drops 1.1 to 1.3 V at these currents, so the diode put the
+   pair's drain within 10 mV of its source and the pair sat in triode. With
+   ``vcn`` low the reference's cascode crushed the reference unit, the
+   reference loop raised ``vbn``, and the bleed on ``vbn`` outgrew what the
+   starved pair could pass to ``MPP``. A wide lvt NMOS from ``vdd`` to ``vcn``
+   with its gate on ``vcg`` did not release it.
+
+Fix
+   lvt PMOS for ``MLA``, ``MLB`` and ``MPP``, which leaves the pair 0.55 V of
+   drain at ss_cold. The ``resolve`` deck, the signoff benches and a supply
+   ramp then all settle at the intended point at every corner.
+
+A mirror ratio lost to the device width
+---------------------------------------
+
+Symptom
+   ``vcn`` sat 105 to 121 mV below ``vcg`` at tt.
+
+Cause
+   ``MPP`` was drawn as one 24 um device, first in one finger and then in
+   twelve, against the 2 um diode, and the model gave a ratio near 8, not 12
+   (4.93 uA against 0.598 uA with twelve fingers). A one-device test at 24/4 um
+   in twelve fingers gave 9.9, and twelve separate 2/4 um units gave 12.0.
+   Next, the bleed as one 5.6 um device against the 0.94 um tail ran off the
+   intended six to one, and ``vcn`` sat 23 mV low.
+
+Fix
+   ``MPP`` is twelve units of ``MLA`` and ``MBL`` six units of ``MRT``. ``vcn``
+   is now 2.4 mV below ``vcg`` at ss_cold, 0.2 mV at tt and 3.5 mV above at
+   ff_hot.

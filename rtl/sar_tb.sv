@@ -7,10 +7,10 @@ module sar_tb;
   localparam real PERIOD_250K_NS  = 4000.0;
   localparam int  CLOCKS_PER_CODE = 10;
 
-  // Comparator decision after each change of trial or input, the same at both clocks. The
-  // decision_time that the resolve bench gives at ss_cold must stay below it, since 3 us is what
-  // the analog side has of a 4 us bit.
-  parameter real CMP_DELAY_NS = 3000.0;
+  // Comparator decision after each change of trial or input, the same at both clocks: the
+  // resolve bench's decision_us at ss_cold, its slowest corner (2.751 us), rounded up. It must
+  // follow that figure, which the decision_time_250k row holds within 3 us of the 4 us bit.
+  parameter real CMP_DELAY_NS = 2760.0;
 
   real        clock_period_ns = PERIOD_100K_NS;
   logic       clk = 1'b0;

@@ -58,8 +58,8 @@ def test_bench_passes_on_ideal_transitions(tmp_path):
     transitions = write_transitions(tmp_path / "ideal.txt", ideal())
     result, log = run(ROOT / "rtl" / "logic.sh", tmp_path / "run", transitions)
     assert result.returncode == 0, log
-    assert "100 kHz part: clock period 10000 ns, comparator delay 3000 ns" in log
-    assert "250 kHz part: clock period 4000 ns, comparator delay 3000 ns" in log
+    assert "100 kHz part: clock period 10000 ns, comparator delay 2760 ns" in log
+    assert "250 kHz part: clock period 4000 ns, comparator delay 2760 ns" in log
     assert parts(log) == {100: (261, 0), 250: (261, 0)}, log
     assert "conversions checked: 522" in log
     assert figure(log, "failures") == 0, log

@@ -25,20 +25,20 @@ C {lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {PMOS mirror input} 60 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPC W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l16 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 420 30 0 1 {name=l16 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 380 0 0 0 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {3.1 uA into the vcn stack} 460 20 0 0 0.25 0.25 {}
+T {3.1 uA into the generator stack} 460 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MCG W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l20 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 380 200 0 0 {name=l21 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 420 170 0 1 {name=l20 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 380 200 0 0 {name=l21 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 420 230 0 1 {name=l22 sig_type=std_logic lab=y}
 C {lab_pin.sym} 420 200 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {cascode replica, same current density as the branch cascodes} 460 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MBG W=1 L=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l24 sig_type=std_logic lab=y}
-C {lab_pin.sym} 380 400 0 0 {name=l25 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 380 400 0 0 {name=l25 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 420 430 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {triode, sets y about 80 mV above the unit overdrive so the bottom devices stay saturated at -20 C} 460 420 0 0 0.25 0.25 {}
@@ -133,7 +133,7 @@ T {vbn: follower source to its sinks and the MIM bank, 150 um} 2040 0 0 0 0.25 0
 C {capa.sym} 2000 160 0 0 {name=CWV m=1 value=15f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2000 130 0 1 {name=lw1a sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2000 190 0 1 {name=lw1b sig_type=std_logic lab=vss}
-T {vcn: generator to its MIM bank, 150 um} 2040 160 0 0 0.25 0.25 {}
+T {vcn: regulator to its MIM bank, 150 um} 2040 160 0 0 0.25 0.25 {}
 C {capa.sym} 2000 320 0 0 {name=CWI m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2000 290 0 1 {name=lw2a sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2000 350 0 1 {name=lw2b sig_type=std_logic lab=vss}
@@ -146,3 +146,46 @@ C {capa.sym} 2000 640 0 0 {name=CWD m=1 value=5f footprint=1206 device="wire est
 C {lab_pin.sym} 2000 610 0 1 {name=lw4a sig_type=std_logic lab=d}
 C {lab_pin.sym} 2000 670 0 1 {name=lw4b sig_type=std_logic lab=vss}
 T {d: follower drain to the shunt and level shift, 50 um} 2040 640 0 0 0.25 0.25 {}
+T {vcn regulator: the wide-swing generator above sits on vcg, and a diode-loaded NMOS pair compares vcn with it. MPP mirrors the diode on the vcg side, so vcn can source up to twice the bleed at once and sinks only the bleed. A branch turning on draws its gate charge from vcn and never returns it there. Loop broken at the gate of MPP: crossover 0.79 to 0.95 MHz, phase margin 71 to 79 deg, DC gain 42 to 43 dB. vcn sits within 3.5 mV of vcg.} 3000 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MRA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=lrMRA0 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 2980 0 0 0 {name=lrMRA1 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 3020 30 0 1 {name=lrMRA2 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 3020 0 0 1 {name=lrMRA3 sig_type=std_logic lab=vss}
+T {pair, vcg side: wide for weak inversion, so most gm for the tail current} 3100 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MRB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 1 {name=lrMRB0 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 2980 200 0 0 {name=lrMRB1 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3020 230 0 1 {name=lrMRB2 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 3020 200 0 1 {name=lrMRB3 sig_type=std_logic lab=vss}
+T {pair, vcn side} 3100 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MRT W=0.94 L=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=lrMRT0 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 2980 400 0 0 {name=lrMRT1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3020 430 0 1 {name=lrMRT2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 400 0 1 {name=lrMRT3 sig_type=std_logic lab=vss}
+T {tail, 0.57 to 0.72 uA: the unit of the bleed, so the two track} 3100 390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 600 0 0 {name=MLA W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=lrMLA0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 600 0 0 {name=lrMLA1 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 3020 630 0 1 {name=lrMLA2 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 3020 600 0 1 {name=lrMLA3 sig_type=std_logic lab=vdd}
+T {diode load, 0.29 to 0.35 uA: its low impedance keeps the pole on the gate of MPP above the crossover. lvt because the standard PMOS drops about 1.1 V and left the pair no drain voltage} 3100 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 800 0 0 {name=MLB W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 1 {name=lrMLB0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 800 0 0 {name=lrMLB1 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 3020 830 0 1 {name=lrMLB2 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 3020 800 0 1 {name=lrMLB3 sig_type=std_logic lab=vdd}
+T {diode load, matches the drains of the pair} 3100 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1000 0 0 {name=MPP W=2 L=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=lrMPP0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 1000 0 0 {name=lrMPP1 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 3020 1030 0 1 {name=lrMPP2 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3020 1000 0 1 {name=lrMPP3 sig_type=std_logic lab=vdd}
+T {pass device, twelve units of MLA: 3.5 to 4.4 uA at balance. Separate units because one 24 um device with 12 fingers gave a ratio near 8, not 12} 3100 990 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=MBL W=0.94 L=11 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 1 {name=lrMBL0 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2980 1200 0 0 {name=lrMBL1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3020 1230 0 1 {name=lrMBL2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 1200 0 1 {name=lrMBL3 sig_type=std_logic lab=vss}
+T {bleed, six units of MRT, 3.5 to 4.4 uA: all that vcn can sink. As one 5.6 um device the ratio to the narrow tail was off and vcn sat 23 mV below vcg} 3100 1190 0 0 0.25 0.25 {}
