@@ -71,7 +71,7 @@ Pins
      - Description
    * - ``clk``
      - input
-     - 100 kHz, rising edge active
+     - 100 kHz or 250 kHz, rising edge active
    * - ``rst_n``
      - input
      - Asynchronous reset, active low
@@ -135,8 +135,10 @@ is released is clock 0 of the first conversion.
 ``code`` and ``valid`` change on the same rising edge, so logic on the same clock
 takes ``code`` on the next edge while ``valid`` is high. ``code`` holds its value
 until the next clock 9. Each trial stands for one clock period, 10 us at
-100 kHz, in which the array settles and the comparator decides. The
-``decision_time`` row holds that to 7.5 us.
+100 kHz and 4 us at 250 kHz, in which the array settles and the comparator
+decides. The ``decision_time`` row holds that to 7.5 us, and
+``decision_time_250k`` to 3 us, the part of a 4 us bit that the logic leaves
+after the drivers' start and its own sampling.
 
 The transfer is a floor. Code k covers inputs from k LSB to k+1 LSB, so the
 middle of a code is half an LSB above its start. For example 100.391 uA, the
@@ -210,11 +212,11 @@ Node noise
 The input-referred noise at ``sum`` is an estimate from ``.noise``, since the
 kit's devices are silent in transient. It is read at ``x``, where the decision
 is taken, from 100 Hz to 1/(2 t_flip) of the corner, with t_flip the longest
-flip of ``comparator_resolution`` there (295, 196 and 395 kHz at tt, ss_cold and
-ff_hot). The reference unit's noise reaches every branch that is on through
-``vbn``, so the noise grows with the code. Figures in nA rms from ``signoff sim``
-of the ``noise`` bench at each corner on the tree of commit c2e086b (schematic
-leaves, extracted array):
+flip of ``comparator_resolution`` there (313, 253 and 412 kHz at tt, ss_cold and
+ff_hot), the sweep ending on the band edge. The reference unit's noise reaches
+every branch that is on through ``vbn``, so the noise grows with the code.
+Figures in nA rms from the ``noise`` bench in the CI run on commit 12aed36
+(schematic leaves, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -222,24 +224,21 @@ leaves, extracted array):
    * - Corner
      - Code 128
      - Code 249
-     - Reference unit's share at code 249
    * - tt
-     - 7.42
-     - 13.57
-     - 12.18
+     - 7.56
+     - 13.82
    * - ss_cold
-     - 6.23
-     - 11.39
-     - 10.36
+     - 6.96
+     - 12.72
    * - ff_hot
-     - 8.18
-     - 14.96
-     - 13.07
+     - 8.51
+     - 15.55
 
 The ``node_noise`` row (at most 13 nA) is missed at code 249 at tt and ff_hot,
-and the error budget carries 3 sigma of the worst figure, 44.9 nA against its
-39 nA share. The model scales its noise draw with the trial current from the
-same two codes.
+and the error budget carries 3 sigma of the worst figure, 46.6 nA against its
+39 nA share. The faster flip of the 250 kHz design widens the band, and serves
+the 100 kHz clock too. The model scales its noise draw with the trial current
+from the same two codes.
 
 Supply current
 --------------
@@ -318,10 +317,39 @@ that conversion to its code.
 The 250 kHz clock
 -----------------
 
-At 250 kHz a bit lasts 4 us. At ss_cold the comparator needs longer than that
-to decide on 39 nA after a trial-code edge (``decision_time`` in the results
-table). An input
-within about 39 nA of a transition can therefore come out one code off at ss_cold. The mid-code inputs
-lie half an LSB (390 nA) from every transition, ten times that overdrive, and
-there every corner converts at 250 kHz (``clock_250k``). At 100 kHz every corner
-decides in time.
+At 250 kHz a bit lasts 4 us and a conversion 40 us (25 kS/s). The logic leaves
+3 us of the bit for the decision: the array's settling after the trial-code
+edge, then the comparator's flip on the input's excess. Four parts of the
+design keep that within 3 us at every corner, and each also serves the
+100 kHz clock:
+
+- ``vbn`` comes from a flipped voltage follower, about 47 Ohm at 1 MHz, so the
+  gate charge that a turning-on branch gives up (about 3 pC for the MSB)
+  moves it by a millivolt or two and the reference loop hardly answers.
+- Bits 2, 1 and 0, series stacks of 4, 8 and 16 elements, are steered: while
+  such a bit is off a second cascode of the same size takes its current to
+  ``vdd``, so the stack stays charged and its current at ``sum`` settles
+  within about 0.1 us of its edge. This costs up to 5.5 uA of supply current
+  while those bits are off.
+- ``vcn`` is held by a regulator from the wide-swing generator's own node,
+  within 3.5 mV of it, and recovers from the turn-on charge of the cascode
+  gates within 1 us.
+- The comparator's first inverter carries a diode-connected lvt PMOS between
+  its drains, so the PMOS follower's gate sits one lvt PMOS threshold below
+  the NMOS follower's (0.37 V at ss_cold, 0.22 V at tt, 0.04 V at ff_hot).
+  The followers' dead zone narrows most at ss_cold, where the flip on 39 nA
+  was slowest, and both followers stay off at balance at every corner
+  (``comparator_dead_zone``).
+
+``decision_time_250k`` and ``code_250k_edges`` in the results table give the
+figures: the longest decision at each corner, and the code at 250 kHz against
+the code at 100 kHz of one held input 78 nA (0.1 LSB) below and above the
+converter's transitions into codes 32, 192 and 255. ``clock_250k`` converts
+the five mid-code inputs at 250 kHz.
+
+The SAR logic is checked at both clocks. Its testbench runs every conversion at
+100 kHz and at 250 kHz with a comparator that decides 2.76 us after each trial
+edge (the ``resolve`` bench's ss_cold figure, rounded up), and the flow is
+timed at 250 kHz with 3 us of the 4 us bit given to the decision. The slacks are
+those of the 10 us clock, since the worst path is ``trial`` to its output,
+whose 100 ns budget does not scale with the period.

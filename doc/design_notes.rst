@@ -738,16 +738,20 @@ Cause
    (next note).
 
 Fix
-   Four changes, each in its own note below: the filter on the reference's
+   Five changes, each in its own note below: the filter on the reference's
    cascode gate that was tried and moved nothing (next note), the comparator's
    level shift (the slow flip), the steered long stacks (the long stacks'
-   refill) and the flipped follower on ``vbn`` (the gate line). With the last
-   three together ``resolve`` gave ``decision_us`` at worst 3.44 us at
+   refill), the flipped follower on ``vbn`` (the gate line) and the
+   regulator on ``vcn``. With the level shift, the steered stacks and the
+   follower together ``resolve`` gave ``decision_us`` at worst 3.44 us at
    ss_cold, 3.08 us at tt and 2.73 us at ff_hot, each from code 128 to 127,
    where ``vcn`` recovers from the seven gates that turn on together (extracted
    array, no mismatch, ``signoff sim`` on the tree of commit 81d6f06). With
    the array's ``vcn`` held by an ideal source in a copy of the tt deck the
-   same case took 2.27 us.
+   same case took 2.27 us. The regulator on ``vcn`` (its own note below)
+   brought the worst decision to 2.75 us at ss_cold, 2.35 us at tt and
+   2.10 us at ff_hot, still from code 128 to 127, in the CI run on commit
+   12aed36 (row ``decision_time_250k``).
 
 The array's settling after a trial-code edge
 --------------------------------------------

@@ -427,3 +427,102 @@ are in the README's results table, with the CI run that gave them.
        -2.19 mV at ff_hot.
      - ``loop`` (loop_phase_margin), ``convert`` (replica_max, replica_min).
      - fixed
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The runs named here are ``signoff sim`` runs of one bench at one corner, without
+mismatch, on the extracted array, on the working tree of the commit that
+brought each change (the comparator on ab7dd7a, the steered stacks on a9c3fc1,
+the ``vbn`` buffer on 81d6f06, the ``vcn`` regulator on 12aed36), and copies of
+the ``resolve`` deck with a probe in the array's ``sum`` lead. The rows met in
+CI are in the README's results table, with the CI run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 28
+     - At 250 kHz a bit lasts 4 us, and a 39 nA decision after a trial-code edge
+       took 4.96 us at ss_cold (4.12 us at tt): about 2.9 us of array settling,
+       then the flip. The cause was not the ``vcn`` kick on the reference's
+       cascode that the plan named: a filter on that gate (1 MOhm, 10 pF) moved
+       no figure. It was the MSB's own gate charge on ``vbn`` (3.1 pC as its
+       lower elements enter saturation), which the reference loop answered
+       with a 3.1 uA undershoot; the refill of the long stacks of bits 2, 1 and
+       0 (0.6 us time constant); and ``vcn``'s slow recovery after seven gates
+       turn on together.
+     - stretch
+     - A flipped voltage follower on ``vbn`` (about 47 Ohm at 1 MHz), bits 2, 1
+       and 0 steered to ``vdd`` while off, a regulator on ``vcn`` from an
+       internal generator node, and the comparator's level shift (row 29). One
+       bias generator throughout. ``decision_time`` at worst 2.75 us at
+       ss_cold, 2.35 us at tt and 2.10 us at ff_hot, and 0 codes between
+       250 kHz and 100 kHz at 78 nA either side of T(32), T(192) and T(255) at
+       every corner.
+     - ``resolve`` (decision_time_250k), ``edges`` (code_250k_edges),
+       ``loop`` (vbn_line_impedance, vbn_line_peak); design notes.
+     - fixed
+   * - 29
+     - A current-source level shift would add a pole under the follower loop's
+       crossover and slew at clock 0; a fixed shift sized at ss_cold would
+       overlap at ff_hot.
+     - serious
+     - MLS, a diode-connected lvt pfet (200 / 0.35 um) between the first
+       inverter's drains: no current, no pole, a drop that follows the lvt
+       pfet threshold (0.37 V at ss_cold, 0.04 V at ff_hot). The second
+       inverter's NMOS became a regular device, which lifts its trip 0.03 V at
+       every corner. The follower loop is broken at the inverter's input, with
+       both followers inside. Dead zone 124.7 mV at ff_hot and 1.9 V, with
+       both followers under 1 nA at balance; ``comparator_phase_margin``
+       53.9 deg at worst (ff_hot, 1 uA; 55.6 deg on the old comparator with the new break); ``flip_us`` 1.98 us at ss_cold (2.55 before).
+     - ``deadzone`` (comparator_dead_zone), ``loop``
+       (comparator_phase_margin), ``resolve`` (comparator_resolution),
+       ``carry`` (low_edge_margin), ``convert`` (replica rows).
+     - fixed
+   * - 30
+     - A second generator for the drivers would move every branch's Vds
+       against the reference's by its own mismatch.
+     - serious
+     - None was added. ``vcn`` is still one generator, now behind a regulator
+       whose offset (-2.4 to +3.5 mV) is shared by the reference's cascode and
+       every branch's, and ``vbn`` is one buffer that the reference unit shares
+       with every branch. ``msb_carry`` -198.6 nA (30 samples, -20 C).
+     - ``carry`` (msb_carry, msb_carry_hot), ``resolve``.
+     - fixed
+   * - 31
+     - A bisection for ``transition_agreement`` would take about 72 converter
+       runs in series.
+     - serious
+     - No search: one run for each code and corner converts T(k) minus and
+       plus 0.1 LSB, the input stepped between the two conversions; 18 runs,
+       six side by side at each corner. The ``edges`` bench runs the same way,
+       six runs at each corner, each input held through a conversion at
+       250 kHz and one at 100 kHz.
+     - ``transition`` (transition_agreement), ``edges`` (code_250k_edges).
+     - fixed
+   * - 32
+     - A faster comparator widens its own noise band, and the budget's shares
+       already added to 390 nA.
+     - serious
+     - Settling was shortened first; the level shift narrows the dead zone most
+       at ss_cold and hardly at ff_hot. The noise was run again with the new
+       flip times (band edges 313, 253 and 412 kHz), and with the sweep now
+       ending on the band edge. ``node_noise`` 15.55 nA at ff_hot and code
+       249, missed and pending with its best figure; the error budget carries
+       46.6 nA of noise against its 39 nA share.
+     - ``noise`` (node_noise), ``make budget``.
+     - open, in ``signoff/pending``
+   * - 33
+     - The mux and 10-bit notes were impossible as written.
+     - serious
+     - Not built: both are variants that need their own current row and a
+       budget derived again before they are claimed.
+     - On paper.
+     - open, not built

@@ -17,9 +17,9 @@ KINDS = {
 # Count multipliers of each kind of device
 MULTIPLIERS = {"gate": ["mult", "m"], "mim": ["MF", "m"], "resistor": ["mult", "m"]}
 CONTENTS = {
-    "bias": "cascode bias, ``vbn`` follower, 8 MIM decoupling capacitors",
+    "bias": "cascode bias and its ``vcn`` regulator, ``vbn`` flipped follower, MIM decoupling and compensation capacitors",
     "isolation": "OTA, MPC, 5.4 pF of MIM compensation",
-    "comparator": "Träff inverter and followers, second inverter, Miller capacitor and nulling resistor",
+    "comparator": "Träff inverter with its level-shift diode and followers, second inverter, Miller capacitor and nulling resistor",
     "dac": "every element, cascode and driver of the array",
 }
 

@@ -7,10 +7,10 @@ from common import DataError, main_guard, need_run, read_figures, run_conditions
 
 TOOL = "supply table"
 BLOCKS = [
-    ("idd_bias_ua", "``bias``", "cascode bias, ``vbn`` follower, OTA bias mirror"),
+    ("idd_bias_ua", "``bias``", "cascode bias and its ``vcn`` regulator, ``vbn`` flipped follower, OTA bias mirror"),
     ("idd_isolation_ua", "``isolation``", "folded-cascode OTA"),
     ("idd_comparator_ua", "``comparator``", "both inverters and the followers onto ``sum``"),
-    ("idd_dac_ua", "``dac``", "gate-switch drivers"),
+    ("idd_dac_ua", "``dac``", "gate-switch drivers, and bits 2 to 0 while steered to ``vdd``"),
 ]
 APART = [
     ("iref_ua", "Reference current", "into ``iref``, from its own source"),
