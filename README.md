@@ -49,7 +49,7 @@ Every figure here comes from `signoff run` in the CI run named below, on the ext
 
 `model_agreement` compares DAC currents: the array with every bit of a code set, `sum` forced to the balance voltage, against the model's sum of single-branch currents, which agree by construction unless the branch table or the array's wiring is wrong. `transition_agreement` compares the model with the converter: the whole converter converts 0.1 LSB either side of the model's T(k) and must land on k - 1 and then k (section "The model" below).
 
-The run: `.ci/run` on a clean clone of commit 12aed36, with an empty HOME and CI=true, 3513 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN, its one miss `node_noise` at code 249, which `signoff/pending` lists (42 of 43 spec items passed), and `signoff/dac.toml` SIGNOFF PASS (zero DRC errors, LVS match, `msb_carry` met). All five planted faults were caught: `compensation_on_rep` (loop_phase_margin), `bit1_track_on_bit3` (model_agreement), `code_before_clock9` (logic_bench, 129 failures at each clock) and `tail_on_sum` (missing_codes) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Of the 3513 s, the spec rows of `bugle.toml` took 993 s and its faults 2454 s, most of it the 60 `linearity` runs of `tail_on_sum`. After that commit only documents, the datasheet's table generators and `rtl/transitions_tt.txt` (written again by `make transitions` from the model of that commit; its transitions moved by 0.1 to 20.8 nA, and `rtl/logic.sh` gave 0 failures with it) changed.
+The run: `.ci/run` on a clean clone of commit 12aed36, with an empty HOME and CI=true, 3513 s on 8 cores. `signoff/bugle.toml` ended SIGNOFF OPEN, its one miss `node_noise` at code 249, which `signoff/pending` lists (42 of 43 spec items passed), and `signoff/dac.toml` SIGNOFF PASS (zero DRC errors, LVS match, `msb_carry` met). All five planted faults were caught: `compensation_on_rep` (loop_phase_margin), `bit1_track_on_bit3` (model_agreement), `code_before_clock9` (logic_bench, 129 failures at each clock) and `tail_on_sum` (missing_codes) in `bugle.toml`, and `bit0_stack_width` (LVS) in `dac.toml`. Of the 3513 s, the spec rows of `bugle.toml` took 993 s and its faults 2454 s, most of it the 60 `linearity` runs of `tail_on_sum`. After that commit only documents, the datasheet's table generators and `rtl/transitions_tt.txt` (written again by `make transitions` from the model of that commit; its transitions moved by 0.1 to 20.8 nA, and `rtl/logic.sh` gave 0 failures with it) changed. `.ci/run` on a clean clone of the commit with those documents and that file, c48419b, exited 0 after 3289 s with the same verdicts, the same single miss and all five faults caught.
 
 The SAR logic runs as a Verilator model inside ngspice and draws nothing there, so the supply current above is the analog part alone. The routed logic has 1438 um2 of cells and 0.378 uW of power at the slow corner and the 250 kHz clock, from the flow's reports at the flow's default switching activity.
 
