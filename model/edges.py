@@ -3,11 +3,10 @@
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import blocks, transfer
 from .branches import TableError, check_netlist
-from .transition import FAILED_MEASURE, MARGIN, conversion_deck
+from .transition import FAILED_MEASURE, MARGIN, conversion_deck, side_by_side
 
 # Transitions into the first code of a 32-code group, the last major one below full scale and the
 # full-scale code, where a late decision lands one code off
@@ -64,18 +63,8 @@ def main():
         figures = blocks.simulate(run["folder"], run["header"], run["netlist"])
         placed = placed_inputs(blocks.parameters_from(figures))
         cases = [(code, side) for code in CODES for side in SIDES]
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {case: pool.submit(convert, run["folder"], run["header"], run["netlist"], *case,
-                                         placed[case[0]][case[1]])
-                       for case in cases}
-            failures, results = [], {}
-            for case, future in futures.items():
-                try:
-                    results[case] = future.result()
-                except blocks.SimulationError as error:
-                    failures.append(str(error))
-        if failures:
-            raise blocks.SimulationError("; ".join(failures))
+        results = side_by_side(jobs, {case: (convert, run["folder"], run["header"], run["netlist"], *case,
+                                             placed[case[0]][case[1]]) for case in cases})
     except (blocks.SimulationError, transfer.TransferError, TableError) as error:
         print(f"edges: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,21 @@ def convert(folder, header, netlist, code, below, above):
             "delivered_a": [below + errors[0] * 1e-9, above + errors[1] * 1e-9]}
 
 
+def side_by_side(jobs, runs):
+    """Each named run's result, the runs side by side; every failure is reported, not only the first."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(*call) for name, call in runs.items()}
+        failures, results = [], {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except blocks.SimulationError as error:
+                failures.append(str(error))
+    if failures:
+        raise blocks.SimulationError("; ".join(failures))
+    return results
+
+
 def job_count():
     text = os.environ.get("TRANSITION_JOBS", str(JOBS))
     if not text.isdigit() or int(text) < 1:
@@ -79,17 +94,8 @@ def main():
         figures = blocks.simulate(run["folder"], run["header"], run["netlist"])
         parameters = blocks.parameters_from(figures)
         placed = {code: inputs(parameters, code) for code in CODES}
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {code: pool.submit(convert, run["folder"], run["header"], run["netlist"], code, *placed[code][1:])
-                       for code in CODES}
-            failures, results = [], {}
-            for code, future in futures.items():
-                try:
-                    results[code] = future.result()
-                except blocks.SimulationError as error:
-                    failures.append(str(error))
-        if failures:
-            raise blocks.SimulationError("; ".join(failures))
+        results = side_by_side(jobs, {code: (convert, run["folder"], run["header"], run["netlist"], code,
+                                             *placed[code][1:]) for code in CODES})
     except (blocks.SimulationError, transfer.TransferError, TableError) as error:
         print(f"transition: {error}", file=sys.stderr)
         return 1
