@@ -26,25 +26,26 @@ build/xschem/dac_schematic.spice: build/xschem/dac.spice
 
 include rtl/sar.mk
 
-# dac layout: Magic draws it and writes the GDS in the same run, since the generated device cells
-# live in memory only. Magic can exit 0 after a script error, or after leaving out contacts it
+# Layouts: Magic draws each leaf and writes its GDS in the same run, since the generated device
+# cells live in memory only. Magic can exit 0 after a script error, or after leaving out contacts it
 # could not fit, so the GDS and the log are checked.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: layout layout-png
-layout: build/layout/dac.gds
+layout: $(LAYOUTS)
 
-build/layout/dac.gds: layout/dac.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/layout/dac.log 2>&1 || { tail -20 build/layout/dac.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/dac.log; echo "layout: Magic wrote no GDS"; exit 1; }
-	@! grep -q 'problems occurred' build/layout/dac.log || { grep -B5 'problems occurred' build/layout/dac.log; \
-	  rm -f $@; echo "layout: Magic reported problems (a via it could not draw is left out of the GDS)"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: Magic wrote no GDS for $*"; exit 1; }
+	@! grep -q 'problems occurred' build/layout/$*.log || { grep -B5 'problems occurred' build/layout/$*.log; \
+	  rm -f $@; echo "layout: Magic reported problems in $* (a via it could not draw is left out of the GDS)"; exit 1; }
 
-layout-png: doc/dac_layout.png
+layout-png: $(LEAVES:%=doc/%_layout.png)
 
-doc/dac_layout.png: build/layout/dac.gds layout/render.py
+doc/%_layout.png: build/layout/%.gds layout/render.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $< $@
 
@@ -56,6 +57,9 @@ budget: all
 
 signoff: all
 	signoff run signoff/dac.toml
+	signoff run signoff/comparator.toml
+	signoff run signoff/isolation.toml
+	signoff run signoff/bias.toml
 	signoff run signoff/bugle.toml
 
 clean:
