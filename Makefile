@@ -30,7 +30,7 @@ include rtl/sar.mk
 # cells live in memory only. Magic can exit 0 after a script error, or after leaving out contacts it
 # could not fit, so the GDS and the log are checked.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: layout layout-png
 layout: $(LAYOUTS)
@@ -43,7 +43,7 @@ build/layout/%.gds: layout/%.tcl
 	@! grep -q 'problems occurred' build/layout/$*.log || { grep -B5 'problems occurred' build/layout/$*.log; \
 	  rm -f $@; echo "layout: Magic reported problems in $* (a via it could not draw is left out of the GDS)"; exit 1; }
 
-layout-png: $(LEAVES:%=doc/%_layout.png)
+layout-png: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/render.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE is not set"; exit 1; }
@@ -56,11 +56,7 @@ budget: all
 	$(PYTHON) budget/error_budget.py --noise-from-signoff
 
 signoff: all
-	signoff run signoff/dac.toml
-	signoff run signoff/comparator.toml
-	signoff run signoff/isolation.toml
-	signoff run signoff/bias.toml
-	signoff run signoff/bugle.toml
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 clean:
 	rm -rf build spec
