@@ -46,7 +46,10 @@ Pins
      - 1.7 to 1.9 V
    * - ``iref``
      - input
-     - 12.5 uA reference current, flowing into the pin
+     - 12.5 uA reference current, flowing into the pin. The pin is the
+       reference unit's drain, held a follower's gate-source voltage above
+       ``vbn``, and sits 0.19 V below ``vdd`` at ss_cold, 0.36 V at tt and
+       0.54 V at ff_hot.
    * - ``vref``
      - input
      - Replica-drain reference, ``vdd`` minus 200 mV
@@ -101,13 +104,24 @@ Operating conditions
    * - Temperature
      - -20 to 105 C
    * - Reference current into ``iref``
-     - 12.5 uA, from a source of its own
+     - 12.5 uA, delivered at the pin's voltage given under Pins
    * - Reference ``vref``
      - ``vdd`` minus 200 mV
    * - Input current into ``rep``
      - 0 to 200 uA, from a PMOS sense replica
    * - Clock ``clk``
      - 100 kHz (250 kHz is a stretch goal, see below)
+
+The LSB is the current into ``iref`` divided by 16 and nothing is trimmed, so
+the reference source's own error reaches the codes in full. An error of 0.1 %
+is a quarter LSB at full scale. The source must therefore deliver 12.5 uA into
+a pin as close as 0.19 V to ``vdd`` (ss_cold), far from the threshold or so
+above ``vss`` of a usual NMOS mirror input. The pin voltages in the table of
+pins come from copies of the ``convert`` deck on commit c524c51 (extracted
+array, ideal reference source), which printed ``vdd`` minus ``v(iref)`` over
+both conversions at 10.547 and 194.922 uA. At 10.547 uA the pin moved by less
+than 1 mV, and at 194.922 uA it dipped by at most 11 mV at clock 0, which
+turns every branch off.
 
 The rows of the results table are judged at three corners, and each row gives
 the corner of its worst figure. They are tt (1.8 V, 27 C), ss_cold (slow process,
@@ -116,7 +130,8 @@ the corner of its worst figure. They are tt (1.8 V, 27 C), ss_cold (slow process
 ``vref`` through 1 kOhm with 2 pF, the supply through 0.5 Ohm with 100 pF, and
 each of ``b7`` to ``b0`` through 2 kOhm, and they load ``cmp`` with 5 fF. The
 reference current and the sensed input come from sources of their own, so the
-supply current figures below leave them out.
+supply current figures below leave them out. The reference source is ideal, so
+every figure below assumes that 12.5 uA reaches ``iref``.
 
 Conversion
 ----------

@@ -526,3 +526,10 @@ CI are in the README's results table, with the CI run that gave them.
        budget derived again before they are claimed.
      - On paper.
      - open, not built
+   * - 34
+     - No document gave the voltage of ``iref``, near ``vdd``, so a user could
+       not size the reference source.
+     - serious
+     - Datasheet and README give the pin's voltage at each corner.
+     - Copies of ``convert`` on c524c51.
+     - fixed
