@@ -175,7 +175,7 @@ The branch table (strings, series depth, element size) lives in `model/branches.
 | Port | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
-| `iref` | input | 12.5 uA reference current into the reference drain, which sits 0.19 V below `vdd` at ss_cold, 0.36 V at tt and 0.54 V at ff_hot. The LSB is `iref`/16, untrimmed. |
+| `iref` | input | 12.5 uA reference current into the reference drain, which sits 0.19 V below `vdd` at ss_cold, 0.36 V at tt and 0.54 V at ff_hot (extracted array, copies of the `convert` deck on c524c51). The LSB is `iref`/16, untrimmed. |
 | `vref` | input | Replica-drain reference, `vdd` minus 200 mV |
 | `rep` | input | Replica drain; the input current flows in here |
 | `b7` to `b0` | input | Branch enables from the SAR logic, at `vdd` levels |
